@@ -1,0 +1,21 @@
+# blueprint-cells jobs (architecture, section 7): layouts, sign-off, tests.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BLOCKS := bias integrator_ota
+
+.PHONY: layout signoff signoff-pre test
+
+# Every block's layout from the library, into build/gds/.
+layout:
+	$(PYTHON) -m blueprint_cells.build $(BLOCKS)
+
+# The main job: layouts, then the post-extraction sign-off.
+signoff: layout
+	$(SIGNOFF) run signoff/channel.toml
+
+# The pre-extraction run: every row judged on the schematics.
+signoff-pre:
+	$(SIGNOFF) run signoff/channel.toml -D variant=pre -D layout=
+
+test:
+	$(PYTHON) -m pytest -q

@@ -1,0 +1,1 @@
+"""blueprint-cells: SKY130 thick-oxide layout primitives and the sigma-delta channel built from them."""
