@@ -1,0 +1,74 @@
+"""Blocks drawn from their schematics: the drawn description equals the schematic, ports are
+labelled on metal, every unit sits in a ring of its type."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from blueprint_cells import layout as lo
+from blueprint_cells import netlist
+from blueprint_cells.blocks import BLOCKS
+from blueprint_cells.blocks.common import Schematic
+
+from helpers import label_on_metal, labels, region, ring_holes
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def built(request):
+    return request.param, BLOCKS[request.param]()
+
+
+def test_drawn_description_equals_schematic(built):
+    name, b = built
+    ports, drawn = netlist.read_subckt(b.netlist, name)
+    sch_ports, sch = netlist.read_subckt((CELLS / f"{name}.spice").read_text(), name)
+    assert ports == sch_ports
+    # Internal nets are named by the generators; compare what LVS compares on port nets, and totals.
+    def by_size(devs):
+        out = {}
+        for _, nets, model, p in devs:
+            out[(model, p["w"], p["l"])] = out.get((model, p["w"], p["l"]), 0) + p.get("m", 1)
+        return out
+    assert by_size(drawn) == by_size(sch)
+    on_ports = lambda devs: {k: v for k, v in netlist.totals(devs).items() if {k[2], k[3], *k[4]} <= set(ports)}
+    assert on_ports(drawn) == on_ports(sch)
+
+
+def test_ports_labelled_on_metal(built):
+    name, b = built
+    found = labels(b.cell)
+    assert set(found) == set(b.ports)
+    assert all(label_on_metal(b.cell, port) for port in b.ports)
+
+
+def test_every_unit_in_a_ring_of_its_type(built):
+    _, b = built
+    nwell = region(b.cell, "nwell")
+    holes = [hole for _, hs in ring_holes(b.cell) for hole in hs]
+    for unit_diff in region(b.cell, "diff").each():
+        box = unit_diff.bbox()
+        assert any(box.inside(hole) for hole in holes), f"diffusion at {box} is in no ring's hole"
+        in_well = not (nwell & db.Region(box)).is_empty()
+        implant = "psdm" if in_well else "nsdm"
+        assert (region(b.cell, implant) & db.Region(box)).area() == box.area()
+
+
+def test_unplaced_or_foreign_device_refused(tmp_path):
+    text = (CELLS / "bias.spice").read_text().replace(".ends", "xextra AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.3 l=1\n.ends")
+    path = tmp_path / "bias.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError):  # w=0.3 um is under the generator's 0.42 um, refused before drawing
+        BLOCKS["bias"](path)
+    path.write_text((CELLS / "bias.spice").read_text().replace(".ends", "xres AVSS IBIAS sky130_fd_pr__res_high_po w=1 l=1\n.ends"))
+    with pytest.raises(lo.LayoutError):
+        Schematic("bias", path)
+
+
+def test_ota_without_a_named_role_refused(tmp_path):
+    text = (CELLS / "integrator_ota.spice").read_text().replace("xcasc_nr ", "xcascode_nr ")
+    path = tmp_path / "integrator_ota.spice"
+    path.write_text(text)
+    with pytest.raises(lo.LayoutError):
+        BLOCKS["integrator_ota"](path)
