@@ -32,5 +32,5 @@
 .param v_feed = 0.12
 * PLANNING: comparator lag, slope x delay (design-review finding B2).
 .param v_lag = 0.13
-* The window half-width: the swing sum rounded up to 10 mV (0.876 V -> 0.88 V).
-.param v_sw = 0.88
+* The window half-width: the swing sum above, rounded up to 10 mV (0.876 V -> 0.88 V today).
+.param v_sw = {ceil(100*(delta_loop + (iin_max + iref_max)*t_clk/c_int_low + v_feed + v_lag))/100}

@@ -1,0 +1,131 @@
+# integrator_ota and bias: design
+
+The integrator's amplifier and the bias that feeds it (architecture, sections 2, 5, 9 and 11;
+design review O3, O4, B2). Figures before extraction (runs A, B) and after it (run C).
+
+## 1. Figures
+
+| figure | value | run |
+|---|---|---|
+| integrator.gain_db, lowest over the window, 17 corners | 77.84 dB at ss_3v0_125 (17 values 77.84 to 81.79) | A |
+| integrator.gain_db at tt | 80.80 dB, at out = 0.62 V | A |
+| integrator.gain_db after extraction, 17 corners | 77.84 dB at ss_3v0_125 (17 values 77.84 to 81.79) | C |
+| drc, lvs, pex of bias and integrator_ota | pass; lvs 8 and 11 devices match (units merged) | C |
+| bias.area_um2 / integrator_ota.area_um2 (drawn) | 3061 / 7401 um2 | C |
+| gain at tt, out = VREF: simulated / by hand | 86.83 dB / 87.35 dB | B |
+| AVDD current at tt (OTA + bias, master counted) | 926 nA: OTA 666, bias 260 | B |
+| tail V_SD at tt, out = VREF | 0.87 V | B |
+| V(IBIAS) at tt | 1.79 V | B |
+
+- A: `signoff sim signoff/channel.toml integrator --schematic -j 4 --out build/sim_helper`,
+  2026-12-21. The logs show each corner's temperature and vdd (e.g. ss_3v0_m40 at -40 C, 3.0 V).
+- B: `ngspice -b benches/ota_op.sp` (tt models, 3.3 V, 27 C), 2026-12-21.
+- C: `make layout && signoff run signoff/channel.toml` (post-extraction, capacitance only), 2026-12-21;
+  the run's whole verdict was OPEN, every other failure on the pending list.
+
+## 2. Topology
+
+PMOS-input folded cascode, single-ended. Tail on VBP; the pair's drains fold into NMOS sinks on
+VBN; NMOS cascodes on VCN lead up to a wide-swing cascoded PMOS mirror (cascodes on VCP, loads'
+gates on the mirror side's cascode drain, `mir`). INP drives the mirror side, so OUT follows INP.
+The input pair sits in its own n-well tied to the tail node: no body effect, so the tail keeps
+its headroom at VREF = 1.5 V and AVDD = 3.0 V.
+
+The bias has no loop. The master current enters a stack of two NMOS diodes: the lower one
+(xmaster) is VBN; the upper one (xmaster_c) lifts IBIAS one V_GS above it, so that IBIAS and VBN
+are nets of their own without a branch of current. VBP is a PMOS diode fed by an NMOS copy of
+the master. VCN and VCP are long diodes (W/L 1/20) fed by copies of the master: their V_GS exceeds
+the OTA cascodes' by about 0.2 V, which is the sinks' V_DS and the loads' V_SD. Every gate is
+therefore a mirror of the master and there is no zero-current state but the master's own.
+
+## 3. Sizes
+
+Units are nf = 1; m counts drawn devices.
+
+| cell | device | type | W/L (um) | m | role |
+|---|---|---|---|---|---|
+| integrator_ota | xtail | pfet | 2/4 | 7 | 350 nA, 7 units of VBP's diode |
+| | xin_p, xin_n | pfet | 4/2 | 4 each | 2x4 common centroid, n-well on `tail` |
+| | xsink_l, xsink_r | nfet | 2/4 | 7 each | 350 nA each, 7 units of VBN's diode |
+| | xcasc_nl, xcasc_nr | nfet | 4/4 | 2 each | long L for output resistance |
+| | xcasc_pl, xcasc_pr | pfet | 4/1 | 2 each | wide and short: low V_SG, room for the loads |
+| | xload_l, xload_r | pfet | 4/4 | 2 each | mirror |
+| bias | xmaster_c | nfet | 4/4 | 1 | level shift, IBIAS above VBN |
+| | xmaster | nfet | 2/4 | 1 | VBN, 50 nA |
+| | xbp_n, xbp | nfet, pfet | 2/4 | 1, 1 | VBP, 50 nA |
+| | xcn_p, xcn | pfet 2/4, nfet 1/20 | | 2, 1 | VCN, 100 nA |
+| | xcp_n, xcp | nfet 2/4, pfet 1/20 | | 1, 1 | VCP, 50 nA |
+
+41 units in integrator_ota (7 + 8 + 14 + 4 + 4 + 4), 9 in bias. Bulks: nfet on AVSS, pfet on AVDD,
+except the input pair (on `tail`).
+
+## 4. Current split at tt (run B)
+
+| branch | nA | plan (architecture, section 9) |
+|---|---|---|
+| tail | 358 | |
+| each input device | 179 | |
+| each sink | 333 | 350 (V_DS 0.18 V against the master's 0.77 V) |
+| each cascode branch | 154 | |
+| OTA total (tail + both loads) | 666 | 700 |
+| bias: master 50, VBP 51, VCN 107, VCP 51 | 260 | 250 |
+| AVDD total | 926 | 950 |
+
+Why tail = sink = 350 nA: the OTA's supply current is twice the sink current whatever the tail, and
+its output current is the difference of the pair currents. At 225 nA out (|I_in| + I_ref) the tt
+pair splits (358 + 225)/2 = 292 and 67 nA, so each sink (333 nA) still exceeds the larger pair
+current and the starved cascode branch keeps about 40 nA. A 350 nA tail keeps more of the pair's
+transconductance at that split than 300 nA would (4 I_1 I_2 / I_tail^2 = 0.59 against 0.44).
+
+## 5. Window
+
+VREF +/- V_sw with V_sw from the swing sum in the conditions every bench shares (architecture,
+section 4): 0.12 + 225 nA x 4 us / 1.78 pF + 0.12 + 0.13 = 0.876 V, rounded up to 0.88 V;
+output 0.62 to 2.38 V, judged at 21 points at every corner, also at AVDD = 3.0 V. The lowest gain
+sits at an edge of the window at every corner (run A): at 0.62 V, where the NMOS side limits (sink
+V_DS 0.18 V at tt, run B), or at 2.38 V with 3.0 V and -40 C, where the PMOS side does.
+
+## 6. Hand calculation (tt, out = VREF, run B)
+
+Output side: xin_n, xsink_r, xcasc_nr, xcasc_pr, xload_r; values are totals over m.
+
+| name | value |
+|---|---|
+| gm_in | 3.4345e-06 S |
+| gds_in | 1.8104e-08 S |
+| gds_sink | 1.2124e-07 S |
+| gm_casc_n | 2.9011e-06 S |
+| gmbs_casc_n | 1.1620e-06 S |
+| gds_casc_n | 2.1910e-09 S |
+| gm_casc_p | 3.1083e-06 S |
+| gmbs_casc_p | 9.6035e-07 S |
+| gds_casc_p | 1.5076e-08 S |
+| gds_load | 2.0352e-08 S |
+
+    r_f = 1/(gds_sink + gds_in)                                        = 7.18 Mohm
+    R_n = 1/gds_casc_n + r_f + (gm_casc_n + gmbs_casc_n) r_f / gds_casc_n = 13.77 Gohm
+    R_p = 1/gds_casc_p + 1/gds_load + (gm_casc_p + gmbs_casc_p)/(gds_casc_p gds_load) = 13.38 Gohm
+    A   = gm_in (R_n || R_p) = 3.4345 uS x 6.79 Gohm = 23300             = 87.35 dB
+
+Simulated at the same point: 86.83 dB (gain_db_op). The 0.5 dB is the mirror side and the tail's
+finite output resistance, which the hand formula leaves out. The sink's gds dominates r_f: the
+NMOS side is as strong as the PMOS side only because its cascode is long.
+
+## 7. Reasons
+
+- Weak inversion throughout (gm/I_D 19 /V for the pair at tt, run B). Saturation needs only a few
+  U_T, but a thick-oxide device's output resistance keeps rising over the first few tenths of a
+  volt of V_DS, so the window's edges, not its middle, set the figure.
+- VCN and VCP track the cascodes' thresholds (same type, long L) and their differences grow with
+  temperature as the saturation V_DS does.
+- Cascode voltages come from the bias cell in every bench (design review O3); the integrator bench
+  feeds the master at IBIAS and makes no voltage of its own.
+
+## 8. Open
+
+- Gain with 225 nA at the output is not judged by the integrator bench (zero output current at
+  each point); the range bench judges the loop with it.
+- IBIAS sits one V_GS above VBN (1.79 V at tt): the outside master source needs its compliance
+  above that at AVDD = 3.0 V.
+- 41 units in integrator_ota, one over the count aimed at; the tail's seventh unit buys the output
+  current's margin (section 4).
