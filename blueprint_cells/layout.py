@@ -106,6 +106,13 @@ def _diff(device):
 
 def check_group(group):
     """Refuse a group that can't be drawn, before drawing."""
+    if group.kind == "mim":
+        if not group.rows or any(not row for row in group.rows) or any(u.kind != "mim" for row in group.rows for u in row):
+            raise LayoutError(f"group {group.name}: a mim group holds rows of mim units only")
+        for row in group.rows:
+            for unit in row:
+                magic.check_params("mim", unit.w, unit.l)
+        return
     if group.kind not in ("nfet", "pfet"):
         raise LayoutError(f"group {group.name}: kind {group.kind!r}, not nfet or pfet")
     if not group.rows or any(not row for row in group.rows):
@@ -246,10 +253,12 @@ class Built:
 GROUP_SPACE = 2.5  # um between neighbouring groups' outlines: HV nwell to nwell of another net (nwell.8, 2.0) with margin
 
 
-def stack(name, groups, ports, header=()):
+def stack(name, groups, ports, header=(), dummies=False):
     """Draw groups bottom to top in one new cell, join their tracks in a left channel, label ports.
 
-    Returns Built with the netlist written from the groups' units (the same description).
+    Returns Built with the netlist written from the groups' units (the same description); with
+    dummies, the tied-off dummy units are written too (a primitive's whole description), else left
+    out as a block's hand-written schematic leaves them (LVS drops shorted dummies).
     """
     from . import netlist  # netlist imports tech only; here to keep this module's imports light
     for group in groups:
@@ -259,13 +268,23 @@ def stack(name, groups, ports, header=()):
     twice = sorted({n for n in names if names.count(n) > 1})
     if twice:
         raise LayoutError(f"{name}: unit names used twice: {', '.join(twice)}")
-    text = netlist.subckt(name, ports, [u for u in units if not u.dummy], header=header)
+    text = netlist.subckt(name, ports, [u for u in units if dummies or not u.dummy], header=header)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     y = 0
+    names = [g.name for g in groups]
+    if len(set(names)) != len(names):
+        raise LayoutError(f"{name}: group names used twice: {names}")
     for group in groups:
-        draw_group(cell, group, 0, y)
+        # Each group in a subcell of its own name, so a check can find a protected group by name.
+        sub = layout.create_cell(f"{name}__{group.name}")
+        cell.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
+        if group.kind == "mim":
+            from .primitives.mim_array import draw_mim  # here, since mim_array draws with this module
+            draw_mim(sub, group, 0, y)
+        else:
+            draw_group(sub, group, 0, y)
         y = group.box.top + dbu(GROUP_SPACE) + (dbu(tech.NWELL_TAP_ENC) if group.kind == "nfet" else 0)
     tracks = [t for g in groups for t in g.tracks]
     spines(cell, tracks, -dbu(tech.NWELL_TAP_ENC) - dbu(0.6), ports)

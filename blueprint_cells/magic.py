@@ -49,10 +49,22 @@ def device_name(kind, w, l, nf=1):
     return f"{kind}_w{_fmt(w)}_l{_fmt(l)}_nf{nf}"
 
 
+MIM_MIN, MIM_MAX = 2.0, 30.0  # sky130::sky130_fd_pr__cap_mim_m3_1_defaults: wmin/lmin, wmax/lmax
+
+
 def check_params(kind, w, l, nf=1):
     """Refuse a parameter set the generator or the library cannot draw, before Magic runs."""
+    if kind == "mim":
+        for name, value in (("w", w), ("l", l)):
+            if not MIM_MIN <= value <= MIM_MAX:
+                raise ValueError(f"mim {name}={value} um outside {MIM_MIN}..{MIM_MAX} um")
+            if abs(tech.snap(value) - value) > 1e-9:
+                raise ValueError(f"mim {name}={value} um is off the {tech.GRID} um grid")
+        if nf != 1:
+            raise ValueError("mim: one unit per cell (nf=1)")
+        return
     if kind not in ("nfet", "pfet"):
-        raise ValueError(f"device kind {kind!r}: only nfet and pfet (g5v0d10v5) are drawn")
+        raise ValueError(f"device kind {kind!r}: only nfet, pfet (g5v0d10v5) and mim (cap_mim_m3_1) are drawn")
     if not tech.W_MIN[kind] <= w <= tech.W_MAX:
         raise ValueError(f"{kind} w={w} um outside {tech.W_MIN[kind]}..{tech.W_MAX} um")
     if not tech.L_MIN[kind] <= l <= tech.L_MAX:
@@ -64,10 +76,17 @@ def check_params(kind, w, l, nf=1):
         raise ValueError(f"{kind} nf={nf}: 1 to 16 fingers")
 
 
+DRAW = {
+    "nfet": "sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] {{w {w} l {l} nf {nf} guard 0 topc 1 botc 0}}]",
+    "pfet": "sky130::sky130_fd_pr__pfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] {{w {w} l {l} nf {nf} guard 0 topc 1 botc 0}}]",
+    "mim": "sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {{w {w} l {l} nx 1 ny 1}}]",
+}
+# The layers a cached cell must hold to be the device it claims to be.
+MUST_HOLD = {"nfet": ("diff", "poly", "met1"), "pfet": ("diff", "poly", "met1"), "mim": ("met3", "capm", "met4")}
+
 SCRIPT = """\
 load {name} -force
-set p [dict merge [sky130::sky130_fd_pr__{kind}_g5v0d10v5_defaults] {{w {w} l {l} nf {nf} guard 0 topc 1 botc 0}}]
-sky130::sky130_fd_pr__{kind}_g5v0d10v5_draw $p
+{draw}
 select top cell
 gds write {out}
 puts "DEVICE WRITTEN"
@@ -84,17 +103,17 @@ def _generate(kind, w, l, nf, path):
     with tempfile.TemporaryDirectory(dir=path.parent) as work:
         out = Path(work) / f"{name}.gds"
         script = Path(work) / "gen.tcl"
-        script.write_text(SCRIPT.format(name=name, kind=kind, w=w, l=l, nf=nf, out=out))
+        script.write_text(SCRIPT.format(name=name, draw=DRAW[kind].format(w=w, l=l, nf=nf), out=out))
         done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                               cwd=work, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
         if "DEVICE WRITTEN" not in done.stdout or not out.is_file():
             raise MagicError(f"Magic did not draw {name}: {(done.stdout + done.stderr)[-400:]}")
-        _validate(out, name)
+        _validate(out, name, kind)
         os.replace(out, path)  # atomic, so parallel builds never read half a file
 
 
-def _validate(path, name):
-    """A cached device must hold one top cell of its name with diffusion, poly and metal."""
+def _validate(path, name, kind):
+    """A cached device must hold a cell of its name with the layers of its kind."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -103,7 +122,7 @@ def _validate(path, name):
     cell = layout.cell(name)
     if cell is None:
         raise CacheError(f"{path}: holds no cell {name}; delete it to draw the device again")
-    for layer in ("diff", "poly", "met1"):
+    for layer in MUST_HOLD[kind]:
         index = layout.find_layer(*tech.LAYERS[layer])
         if index is None or cell.bbox_per_layer(index).empty():
             raise CacheError(f"{path}: cell {name} has no {layer}; delete it to draw the device again")
@@ -126,7 +145,7 @@ def load_device(layout, kind, w, l, nf=1):
     if existing is not None:
         return existing
     path = device_gds(kind, w, l, nf)
-    _validate(path, name)
+    _validate(path, name, kind)
     before = {c.cell_index() for c in layout.each_cell()}
     layout.read(str(path))
     cell = layout.cell(name)

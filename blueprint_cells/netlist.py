@@ -16,9 +16,12 @@ def _num(value):
 
 
 def unit_line(unit, m=1):
-    """One device: drain = right strip, source = left strip (LVS swaps them freely)."""
+    """One device: drain = right strip, source = left strip (LVS swaps them freely); a MIM unit's
+    top plate (left) first, then its bottom plate (right)."""
     model = tech.MODELS[unit.kind]
     tail = f" m={m}" if m != 1 else ""
+    if unit.kind == "mim":
+        return f"{unit.name} {unit.left} {unit.right} {model} w={_num(unit.w)} l={_num(unit.l)}{tail}"
     return f"{unit.name} {unit.right} {unit.gate} {unit.left} {unit.bulk} {model} w={_num(unit.w)} l={_num(unit.l)}{tail}"
 
 
@@ -28,7 +31,7 @@ def subckt(name, ports, units, header=(), merge=True):
         raise NetlistError(f"subcircuit name {name!r}")
     if len(set(ports)) != len(ports):
         raise NetlistError(f"{name}: a port is listed twice in {ports}")
-    nets = {n for u in units for n in (u.left, u.gate, u.right, u.bulk)}
+    nets = {n for u in units for n in (u.left, u.gate, u.right, u.bulk) if n}
     missing = [p for p in ports if p not in nets]
     if missing:
         raise NetlistError(f"{name}: ports with no device: {', '.join(missing)}")
@@ -78,6 +81,9 @@ def totals(devices):
     """Total width per (model, l) and terminal nets, counting m: what LVS compares after merging."""
     found = Counter()
     for _, nets, model, params in devices:
+        if len(nets) == 2:  # a capacitor: top plate, bottom plate
+            found[(model, params["l"], "", "", tuple(nets))] += params["w"] * params.get("m", 1)
+            continue
         d, g, s, b = nets
         key = (model, params["l"], g, b, tuple(sorted((d, s))))
         found[key] += params["w"] * params.get("m", 1)

@@ -2,7 +2,7 @@
 import pytest
 
 from blueprint_cells import netlist
-from blueprint_cells.primitives import cc_pair, guard_ring, mirror
+from blueprint_cells.primitives import cc_pair, guard_ring, mim_array, mirror
 
 from helpers import label_on_metal, labels, region, ring_holes
 
@@ -21,7 +21,8 @@ def test_cc_pair_ports_netlist_and_ring():
     devs = devices(built, "cc_pair")
     total = netlist.totals(devs)
     model = "sky130_fd_pr__pfet_g5v0d10v5"
-    assert total == {(model, 4.0, "INP", "TAIL", ("DL", "TAIL")): 8.0, (model, 4.0, "INN", "TAIL", ("DR", "TAIL")): 8.0}
+    assert total == {(model, 4.0, "INP", "TAIL", ("DL", "TAIL")): 8.0, (model, 4.0, "INN", "TAIL", ("DR", "TAIL")): 8.0,
+                     (model, 4.0, "TAIL", "TAIL", ("TAIL", "TAIL")): 8.0}  # four dummies, tied off to the source
     (ring, holes), = ring_holes(built.cell)
     assert len(holes) == 1
     assert region(built.cell, "diff").bbox().inside(holes[0])
@@ -59,7 +60,9 @@ def test_mirror_ports_netlist_dummies():
     assert total[(n, 4.0, "IN", "VSS", ("VSS", "x_xOUT"))] == 6.0     # 3 mirror units of 2 um
     assert total[(n, 2.0, "VC", "VSS", ("OUT", "x_xOUT"))] == 6.0     # their cascodes
     assert total[(n, 2.0, "VC", "VSS", ("IN", "x_xIN"))] == 2.0       # the diode's cascode
-    assert sum(total.values()) == 16.0                               # dummies are drawn, not in the netlist
+    assert total[(n, 4.0, "VSS", "VSS", ("VSS", "VSS"))] == 4.0       # the mirror row's two dummies
+    assert total[(n, 2.0, "VSS", "VSS", ("VSS", "VSS"))] == 4.0       # the cascode row's two
+    assert sum(total.values()) == 24.0
     dummies = [u for u in built.units if u.dummy]
     assert len(dummies) == 4 and all({u.left, u.gate, u.right} == {"VSS"} for u in dummies)
     (ring, holes), = ring_holes(built.cell)
@@ -101,3 +104,34 @@ def test_ring_is_closed_and_typed(kind, implant, well):
 def test_ring_refuses_bad_parameters(kw):
     with pytest.raises(ValueError):
         guard_ring.guard_ring(**({"kind": "p"} | kw))
+
+
+# ---------------------------------------------------------------- MIM unit array
+
+def test_mim_array_ports_netlist_dummy_ring():
+    built = mim_array.mim_array(4.0, [("BOT", 1), ("B0", 1), ("B1", 2)], "TOP", "VSS", cols=2)
+    assert set(labels(built.cell)) == {"TOP", "BOT", "B0", "B1", "VSS"}
+    assert all(label_on_metal(built.cell, t) for t in ("TOP", "BOT", "B0", "B1", "VSS"))
+    devs = devices(built, "mim_array")
+    assert all(model == "sky130_fd_pr__cap_mim_m3_1" for _, _, model, _ in devs)
+    assert all(nets[0] in ("TOP", "VSS") for _, nets, _, _ in devs)  # top plate first
+    total = netlist.totals(devs)
+    cap = "sky130_fd_pr__cap_mim_m3_1"
+    assert total[(cap, 4.0, "", "", ("TOP", "B1"))] == 8.0              # two units of w 4
+    assert total[(cap, 4.0, "", "", ("VSS", "VSS"))] == 12 * 4.0        # a 2 x 2 core in a 4 x 4 ring
+    assert region(built.cell, "capm").count() == 16
+
+
+def test_mim_assignment_is_centred_and_point_symmetric():
+    where = mim_array.assign([("base", 1), ("b0", 1), ("b1", 2), ("b2", 4)], 2, 4)
+    assert sorted(p for p, n in where.items() if n == "b2") == [(0, 1), (0, 2), (1, 1), (1, 2)]
+    (p, q) = [p for p, n in where.items() if n == "b1"]
+    assert (p[0] + q[0], p[1] + q[1]) == (1, 3)
+
+
+@pytest.mark.parametrize("kw", [dict(w=1.995), dict(w=30.005), dict(w=4.0001), dict(branches=[]),
+                                dict(branches=[("B", 0)]), dict(branches=[("B", 65)]), dict(branches=[("A", 1), ("A", 1)]),
+                                dict(top="VSS"), dict(dummy=""), dict(cols=17), dict(cols=0)])
+def test_mim_array_refuses_bad_parameters(no_magic, kw):
+    with pytest.raises(ValueError):
+        mim_array.mim_array(**({"w": 4.0} | kw))
