@@ -1,9 +1,9 @@
 # blueprint-cells jobs (architecture, section 7): layouts, sign-off, tests.
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BLOCKS := bias integrator_ota
+BLOCKS := bias integrator_ota cap_bank integrator
 
-.PHONY: layout signoff signoff-pre test
+.PHONY: layout signoff signoff-pre test check-rings
 
 # Every block's layout from the library, into build/gds/.
 layout:
@@ -16,6 +16,10 @@ signoff: layout
 # The pre-extraction run: every row judged on the schematics.
 signoff-pre:
 	$(SIGNOFF) run signoff/channel.toml -D variant=pre -D layout=
+
+# Each protected group (the integrator's input pair) in the single hole of a closed ring of its type.
+check-rings: layout
+	$(PYTHON) -m blueprint_cells.rings build/gds
 
 test:
 	$(PYTHON) -m pytest -q

@@ -88,3 +88,22 @@ def totals(devices):
         key = (model, params["l"], g, b, tuple(sorted((d, s))))
         found[key] += params["w"] * params.get("m", 1)
     return found
+
+
+def flatten(folder, name, known=tuple(tech.MODELS.values())):
+    """The devices of cell name with its instances of other cells in folder expanded: internal nets and
+    instance names prefixed with the instance's name, as LVS sees the whole."""
+    from pathlib import Path
+    ports, devices = read_subckt((Path(folder) / f"{name}.spice").read_text(), name)
+    flat = []
+    for inst, nets, model, params in devices:
+        if model in known:
+            flat.append((inst, nets, model, params))
+            continue
+        sub_ports, sub = flatten(folder, model, known)
+        if len(sub_ports) != len(nets):
+            raise NetlistError(f"{name}: {inst} gives {len(nets)} nets to {model}'s {len(sub_ports)} ports")
+        mapping = dict(zip(sub_ports, nets))
+        for sub_inst, sub_nets, sub_model, sub_params in sub:
+            flat.append((f"{inst}_{sub_inst}", [mapping.get(n, f"{inst}_{n}") for n in sub_nets], sub_model, sub_params))
+    return ports, flat

@@ -23,7 +23,7 @@ def built(request):
 def test_drawn_description_equals_schematic(built):
     name, b = built
     ports, drawn = netlist.read_subckt(b.netlist, name)
-    sch_ports, sch = netlist.read_subckt((CELLS / f"{name}.spice").read_text(), name)
+    sch_ports, sch = netlist.flatten(CELLS, name)
     assert ports == sch_ports
     # Internal nets are named by the generators; compare what LVS compares on port nets, and totals.
     def by_size(devs):

@@ -1,6 +1,8 @@
 """Blocks from their schematics: device sizes and nets are read from cells/NAME.spice and placed by
 the primitives (architecture, sections 2 and 6), so layout and schematic never drift apart.
 """
+from pathlib import Path
+
 from .. import layout as lo
 from .. import netlist, tech
 from ..magic import root
@@ -10,23 +12,34 @@ KIND_OF = {model: kind for kind, model in tech.MODELS.items()}
 
 
 class Schematic:
-    """The devices of one cell's schematic by instance name: nets (d, g, s, b), kind, w, l, m."""
+    """One cell's schematic: its transistors and MIM units by instance name, and its instances of other
+    cells of the project (in the same folder).
+
+    A transistor: nets d, g, s, b, kind, w, l, m. A MIM unit: nets t (top plate), b (bottom plate),
+    kind "mim", w, l, m. An instance: the cell's name and its nets in port order.
+    """
 
     def __init__(self, name, path=None):
-        path = path or root() / "cells" / f"{name}.spice"
-        self.name = name
+        path = Path(path) if path else root() / "cells" / f"{name}.spice"
+        self.name, self.folder = name, path.parent
         self.ports, devices = netlist.read_subckt(path.read_text(), name)
-        self.devices = {}
+        self.devices, self.instances = {}, {}
         for inst, nets, model, params in devices:
-            if model not in KIND_OF or KIND_OF[model] == "mim":
-                raise lo.LayoutError(f"{name}: {inst} is {model}, not a transistor the block generators draw")
-            if len(nets) != 4:
-                raise lo.LayoutError(f"{name}: {inst} has {len(nets)} terminals, not 4")
+            inst = inst.lower()
+            if model not in KIND_OF:
+                if (self.folder / f"{model}.spice").is_file() and not params:
+                    self.instances[inst] = (model, nets)
+                    continue
+                raise lo.LayoutError(f"{name}: {inst} is {model}, neither a device the generators draw nor a cell in {self.folder}")
+            kind = KIND_OF[model]
+            want = 2 if kind == "mim" else 4
+            if len(nets) != want:
+                raise lo.LayoutError(f"{name}: {inst} has {len(nets)} terminals, not {want}")
             m = params.get("m", 1)
             if m != int(m) or m < 1:
                 raise lo.LayoutError(f"{name}: {inst} m={m}")
-            self.devices[inst.lower()] = dict(zip("dgsb", nets)) | {
-                "kind": KIND_OF[model], "w": params["w"], "l": params["l"], "m": int(m)}
+            self.devices[inst] = dict(zip("tb" if kind == "mim" else "dgsb", nets)) | {
+                "kind": kind, "w": params["w"], "l": params["l"], "m": int(m)}
         self.used = set()
 
     def take(self, inst):
@@ -38,10 +51,56 @@ class Schematic:
         self.used.add(inst)
         return self.devices[inst]
 
+    def left(self, kind=None):
+        """Names of the devices not yet placed, of one kind or all."""
+        return [n for n, d in self.devices.items() if n not in self.used and (kind is None or d["kind"] == kind)]
+
     def all_placed(self):
         left = sorted(set(self.devices) - self.used)
         if left:
             raise lo.LayoutError(f"{self.name}: devices of the schematic not placed: {', '.join(left)}")
+
+
+def renamed(group, inst, mapping):
+    """A sub-cell's group as it sits in its parent: ports mapped to the parent's nets, the rest prefixed."""
+    net = lambda n: n if not n else mapping.get(n, f"{inst}_{n}")
+    rows = [[lo.Unit(f"{inst}_{u.name}", u.kind, u.w, u.l, net(u.left), net(u.gate), net(u.right), net(u.bulk), u.dummy)
+             for u in row] for row in group.rows]
+    return lo.Group(f"{inst}_{group.name}", group.kind, rows, net(group.ring_net))
+
+
+def groups_of(name, plans, path=None):
+    """Every group of a cell: its own devices by plans[name], then each instance's groups, renamed."""
+    sch = Schematic(name, path)
+    own = plans[name](sch)
+    sch.all_placed()
+    groups = list(own)
+    for inst, (cell, nets) in sch.instances.items():
+        if cell not in plans:
+            raise lo.LayoutError(f"{name}: {inst} is a {cell}, which has no layout plan")
+        sub_path = sch.folder / f"{cell}.spice"
+        sub_ports = netlist.read_subckt(sub_path.read_text(), cell)[0]
+        if len(sub_ports) != len(nets):
+            raise lo.LayoutError(f"{name}: {inst} gives {len(nets)} nets to {cell}'s {len(sub_ports)} ports")
+        mapping = dict(zip(sub_ports, nets))
+        groups += [renamed(g, inst, mapping) for g in groups_of(cell, plans, sub_path)[1]]
+    return sch, groups
+
+
+def mim_of(sch, prefix, names, dummy, cols=None):
+    """Rows of a MIM array from its units: one shared top plate, a branch per bottom-plate net."""
+    from ..primitives import mim_array
+    devs = [sch.take(n) for n in names]
+    sizes = {(d["w"], d["l"]) for d in devs}
+    tops = {d["t"] for d in devs}
+    if len(sizes) != 1 or next(iter(sizes))[0] != next(iter(sizes))[1]:
+        raise lo.LayoutError(f"{sch.name}: MIM units must be square and of one size, found {sorted(sizes)}")
+    if len(tops) != 1:
+        raise lo.LayoutError(f"{sch.name}: MIM units must share one top plate, found {sorted(tops)}")
+    branches = {}
+    for d in devs:
+        branches[d["b"]] = branches.get(d["b"], 0) + d["m"]
+    return mim_array.mim_rows(prefix, devs[0]["w"], list(branches.items()), tops.pop(), dummy, cols)
 
 
 def mirror_of(sch, prefix, pairs):
@@ -122,3 +181,17 @@ def family_rows(sch, prefix, names):
             rows.append([lo.Unit(f"{prefix}_dummy{k}l", kind, w, l, bulk, bulk, bulk, bulk, dummy=True)] + chunk +
                         [lo.Unit(f"{prefix}_dummy{k}r", kind, w, l, bulk, bulk, bulk, bulk, dummy=True)])
     return rows
+
+
+def kind_groups(sch, prefix):
+    """The devices not yet placed, one group per transistor kind (each ringed on its one bulk)."""
+    groups = []
+    for kind, short in (("nfet", "n"), ("pfet", "p")):
+        names = sch.left(kind)
+        if not names:
+            continue
+        bulks = {sch.devices[n]["b"] for n in names}
+        if len(bulks) > 1:
+            raise lo.LayoutError(f"{sch.name}: {kind} devices on more than one bulk: {sorted(bulks)}")
+        groups.append(lo.Group(f"{prefix}{short}", kind, family_rows(sch, f"x{prefix}{short}", names), bulks.pop()))
+    return groups

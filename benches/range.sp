@@ -1,0 +1,96 @@
+* range: largest input magnitude, each sign, that keeps U inside VREF +/- V_sw (architecture, sections 3 to 5; design review L1, O4, B2).
+* bias + integrator with the loop closed in the bench: comparator with hysteresis +/- delta_loop and
+* delay t_cmp, sampler at CLK, references +/- I_ref into SUM. Input through the electrode model.
+* Each trial writes U = v(out) to range_<sign>_<nA>.txt; the post script judges them (fs_na).
+.include conditions.sp
+.options reltol=1e-4 abstol=1e-13 vntol=1e-6
+* Periods of pre-roll (not judged) and of steady state (judged), counts not times.
+.param n_pre = 20
+.param n_judge = 50
+.csparam vref_c = {vref}
+.csparam vsw_c = {v_sw}
+.csparam rel_c = {r_sol + r_ct}
+.csparam tclk_c = {t_clk}
+.csparam npre_c = {n_pre}
+.csparam njudge_c = {n_judge}
+.csparam iref_c = {iref_max}
+.csparam tcmp_c = {t_cmp}
+
+vdd avdd 0 {vdd}
+ib avdd ibias {ibias}
+xbias avdd 0 ibias vbp vcp vcn vbn bias
+xdut avdd 0 iin vref_pin sum out sync rst cap0 cap1 cap2 vbp vcp vcn vbn integrator
+* Codes: CAP from conditions (bit k of cap_code); SYNC high from 2 us on (synchronous step).
+vcap0 cap0 0 {vdd*(floor(cap_code) - 2*floor(cap_code/2))}
+vcap1 cap1 0 {vdd*(floor(cap_code/2) - 2*floor(cap_code/4))}
+vcap2 cap2 0 {vdd*(floor(cap_code/4) - 2*floor(cap_code/8))}
+* Start as a conversion starts: RST high (U_0 = VREF, D_0 = -1) and SYNC low (IIN steered to VREF, so
+* the electrode sits in its DC steady state at the operating point); at 2 us both change.
+vsync sync 0 pwl(0 0 2u 0 2.01u {vdd})
+vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+
+* VREF through r_vref from an ideal source.
+vref_src vref_ideal 0 {vref}
+rvref vref_ideal vref_pin {r_vref}
+* Electrode: pad at IIN; R_sol in series with C_dl || R_ct; the solution side is driven so that the
+* DC current into IIN is the trial's (the control block sets vsol = VREF + I_in (R_sol + R_ct)).
+cpad iin 0 {c_pad}
+rsol iin el {r_sol}
+cdl el sol {c_dl}
+rct el sol {r_ct}
+vsol sol 0 {vref}
+
+* Bench comparator (not a cell): hysteresis +/- delta_loop about the VREF pin, delay t_cmp.
+acmp %vd(out vref_pin) cmp_a hystm
+.model hystm hyst(in_low=-1m in_high=1m hyst={delta_loop} out_lower_limit=0 out_upper_limit=1 input_domain=0.1m fraction=true)
+acmpd [cmp_a] [cmp_d] cmpbr
+.model cmpbr adc_bridge(in_low=0.5 in_high=0.5 rise_delay={t_cmp} fall_delay={t_cmp})
+* Bench sampler: D sampled at the rising CLK edge, reset to D_0 = -1 (q = 0) while RST is high.
+vclk clk 0 pulse(0 1 {t_clk} 1n 1n {t_clk/2 - 1n} {t_clk})
+arst [clk rst] [clk_d rst_d] ctlbr
+.model ctlbr adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+asmp cmp_d clk_d null rst_d d_d db_d sampm
+.model sampm d_dff(clk_delay=1n reset_delay=1n ic=0)
+adac [d_d] [d_a] dbr
+.model dbr dac_bridge(out_low=0 out_high=1 t_rise=10n t_fall=10n)
+* Bench references: D = 1 pushes I_ref into SUM (U falls); D = -1 pulls it out (U rises).
+bref 0 sum i = {iref_max}*(2*v(d_a) - 1)
+
+.control
+set num_threads=1
+* Trial magnitudes in nA, the same grid for each sign: a fixed count of trials.
+set mags = ( 80 100 110 120 )
+let t_pre = npre_c*tclk_c
+let t_end = (npre_c + njudge_c)*tclk_c
+echo v_sw = $&vsw_c
+echo vref = $&vref_c
+echo t_cmp_us = $&tcmp_c
+echo trials_na = $mags
+* Manifest for the post script: window, judged span, grid; then one line per finished trial.
+echo vref $&vref_c > range_trials.txt
+echo v_sw $&vsw_c >> range_trials.txt
+echo judge $&t_pre $&t_end >> range_trials.txt
+echo grid_na $mags >> range_trials.txt
+foreach sg 1 -1
+  if $sg > 0
+    set sname = pos
+  else
+    set sname = neg
+  end
+  foreach mag $mags
+    let iin = $sg*$mag*1e-9
+    let vs = vref_c + iin*rel_c
+    alter vsol dc = vs
+    tran 40n $&t_end 0 40n
+    set fname = range_{$sname}_{$mag}.txt
+    wrdata $fname v(out)
+    echo trial $sname $mag $fname >> range_trials.txt
+    meas tran u_max_{$sname}_{$mag} max v(out) from=$&t_pre to=$&t_end
+    meas tran u_min_{$sname}_{$mag} min v(out) from=$&t_pre to=$&t_end
+    destroy all
+    * XSPICE keeps its event state from one tran to the next: reset it.
+    reset
+  end
+end
+.endc
+.end

@@ -1,0 +1,104 @@
+"""The ring check on small layouts it draws itself, and on the built integrator."""
+import klayout.db as db
+import pytest
+
+from blueprint_cells import rings, tech
+from blueprint_cells.blocks import BLOCKS
+from blueprint_cells.primitives.guard_ring import draw_ring
+
+PROTECTED = [("integrator", "integrator__xota_pair", "n")]
+
+
+def put(cell, name, box):
+    cell.shapes(cell.layout().layer(*tech.LAYERS[name])).insert(box)
+
+
+def pair_layout(ring="closed", around=None, placements=((0, 0),)):
+    """A top cell 'integrator' with the group cell placed at each offset; ring: closed, gap, none, wrong, one."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("integrator")
+    group = layout.create_cell("integrator__xota_pair")
+    a, b = db.Box(1000, 1000, 3000, 3000), db.Box(4000, 1000, 6000, 3000)
+    put(group, "diff", a)
+    put(group, "diff", b)
+    outer = db.Box(0, 0, 7000, 4000)
+    if ring in ("closed", "gap"):
+        draw_ring(group, "pfet", outer)
+        put(group, "nwell", outer.enlarged(330, 330))
+    if ring == "gap":  # a one-grid cut through the bottom side of the tap
+        index = layout.layer(*tech.LAYERS["tap"])
+        tap = db.Region(group.shapes(index)) - db.Region(db.Box(3500, -100, 3505, 400))
+        group.shapes(index).clear()
+        group.shapes(index).insert(tap)
+    if ring == "wrong":
+        draw_ring(group, "nfet", outer)
+    if ring == "one":
+        draw_ring(group, "pfet", db.Box(0, 0, 3500, 4000))
+        put(group, "nwell", db.Box(0, 0, 3500, 4000).enlarged(330, 330))
+    for x, y in placements:
+        top.insert(db.CellInstArray(group.cell_index(), db.Trans(db.Vector(x, y))))
+    return layout
+
+
+def verdict(tmp_path, layout):
+    layout.write(str(tmp_path / "integrator.gds"))
+    (_, _, v), = rings.check(tmp_path, PROTECTED)
+    return v
+
+
+def test_closed_ring_of_the_right_type_passes(tmp_path):
+    v = verdict(tmp_path, pair_layout("closed"))
+    assert v.ok, v.text
+
+
+@pytest.mark.parametrize("ring,says", [("gap", "ring open"), ("none", "ring missing"), ("wrong", "ring missing"),
+                                       ("one", "ring missing")])
+def test_faulty_rings_fail(tmp_path, ring, says):
+    v = verdict(tmp_path, pair_layout(ring))
+    assert not v.ok and v.text.startswith(says), v.text
+
+
+@pytest.mark.parametrize("order", [("closed", "gap"), ("gap", "closed")])
+def test_one_bad_placement_fails_in_either_order(tmp_path, order):
+    """Two placements of the group, rings drawn in the top cell: one closed, one cut."""
+    layout = pair_layout("none", placements=((0, 0), (0, 20000)))
+    top = layout.cell("integrator")
+    for k, kind in enumerate(order):
+        outer = db.Box(0, 20000 * k, 7000, 20000 * k + 4000)
+        draw_ring(top, "pfet", outer)
+        put(top, "nwell", outer.enlarged(330, 330))
+        if kind == "gap":
+            index = layout.layer(*tech.LAYERS["tap"])
+            tap = db.Region(top.shapes(index)) - db.Region(db.Box(3500, 20000 * k - 100, 3505, 20000 * k + 400))
+            top.shapes(index).clear()
+            top.shapes(index).insert(tap)
+    v = verdict(tmp_path, layout)
+    assert not v.ok and v.text.startswith("ring open"), v.text
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(rings.RingCheckError, match="no such GDS"):
+        rings.check(tmp_path, PROTECTED)
+    assert rings.main([str(tmp_path)]) == 2
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "integrator.gds").write_bytes(b"\x00\x06\x00\x02 not a stream at all")
+    with pytest.raises(rings.RingCheckError, match="not a readable GDS"):
+        rings.check(tmp_path, PROTECTED)
+
+
+def test_missing_group_fails(tmp_path):
+    layout = pair_layout("closed")
+    layout.cell("integrator__xota_pair").name = "integrator__renamed"
+    layout.write(str(tmp_path / "integrator.gds"))
+    with pytest.raises(rings.RingCheckError, match="no group"):
+        rings.check(tmp_path, PROTECTED)
+
+
+def test_built_integrator_passes(tmp_path):
+    BLOCKS["integrator"]().write_gds(tmp_path / "integrator.gds")
+    (_, _, v), = rings.check(tmp_path)
+    assert v.ok, v.text
+    assert rings.main([str(tmp_path)]) == 0
