@@ -4,16 +4,16 @@
 * Each trial writes U = v(out) to range_<sign>_<nA>.txt; the post script judges them (fs_na).
 .include conditions.sp
 .options reltol=1e-4 abstol=1e-13 vntol=1e-6
-* Periods of pre-roll (not judged) and of steady state (judged), counts not times.
-.param n_pre = 20
-.param n_judge = 50
+* Periods of pre-roll (not judged) and of steady state (judged), counts not times. With the electrode
+* at IIN the loop cycles slowly (about 100 periods at tt): 150 judged periods hold more than one cycle.
+.param n_pre = 50
+.param n_judge = 150
 .csparam vref_c = {vref}
 .csparam vsw_c = {v_sw}
 .csparam rel_c = {r_sol + r_ct}
 .csparam tclk_c = {t_clk}
 .csparam npre_c = {n_pre}
 .csparam njudge_c = {n_judge}
-.csparam iref_c = {iref_max}
 .csparam tcmp_c = {t_cmp}
 
 vdd avdd 0 {vdd}
@@ -59,13 +59,17 @@ bref 0 sum i = {iref_max}*(2*v(d_a) - 1)
 .control
 set num_threads=1
 * Trial magnitudes in nA, the same grid for each sign: a fixed count of trials.
-set mags = ( 80 100 110 120 )
+set mags = ( 50 100 110 120 )
 let t_pre = npre_c*tclk_c
 let t_end = (npre_c + njudge_c)*tclk_c
+* Step limit by count: 50 a period.
+let t_step = tclk_c/50
 echo v_sw = $&vsw_c
 echo vref = $&vref_c
-echo t_cmp_us = $&tcmp_c
-echo trials_na = $mags
+let tcmp_us = tcmp_c*1e6
+echo t_cmp_us = $&tcmp_us
+* Not a name = number line: the grid is a list.
+echo trial magnitudes, nA, each sign: $mags
 * Manifest for the post script: window, judged span, grid; then one line per finished trial.
 echo vref $&vref_c > range_trials.txt
 echo v_sw $&vsw_c >> range_trials.txt
@@ -81,7 +85,7 @@ foreach sg 1 -1
     let iin = $sg*$mag*1e-9
     let vs = vref_c + iin*rel_c
     alter vsol dc = vs
-    tran 40n $&t_end 0 40n
+    tran $&t_step $&t_end 0 $&t_step
     set fname = range_{$sname}_{$mag}.txt
     wrdata $fname v(out)
     echo trial $sname $mag $fname >> range_trials.txt

@@ -1,7 +1,7 @@
 * integrator: integrator_ota and cap_bank in feedback, with input, steering and reset switches
 * (architecture, sections 2 and 4; design review L1). OUT = U falls while current flows into SUM.
 * Switches are minimum thick-oxide transmission gates: least charge injected into SUM at the SYNC
-* and RST edges, least junction leakage at IIN and SUM (integrator: design, section 3).
+* and RST edges, least junction leakage at IIN and SUM (integrator and cap_bank: design, section 3).
 .subckt integrator AVDD AVSS IIN VREF SUM OUT SYNC RST CAP0 CAP1 CAP2 VBP VCP VCN VBN
 * Amplifier: INP on VREF, INN on the summing node.
 xota AVDD AVSS VREF SUM OUT VBP VCP VCN VBN integrator_ota
