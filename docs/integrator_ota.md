@@ -12,7 +12,7 @@ design review O3, O4, B2). Figures before extraction (runs A, B) and after it (r
 | integrator.gain_db after extraction, 17 corners | 77.84 dB at ss_3v0_125 (17 values 77.84 to 81.79) | C |
 | drc, lvs, pex of bias and integrator_ota | pass; lvs 8 and 11 devices match (units merged) | C |
 | bias.area_um2 / integrator_ota.area_um2 (drawn) | 3061 / 7401 um2 | C |
-| gain at tt, out = VREF: simulated / by hand | 86.83 dB / 87.35 dB | B |
+| gain at tt, out = VREF: simulated / from the gm-gds formula of section 6 | 86.83 dB / 87.35 dB | B |
 | AVDD current at tt (OTA + bias, master counted) | 926 nA: OTA 666, bias 260 | B |
 | tail V_SD at tt, out = VREF | 0.87 V | B |
 | V(IBIAS) at tt | 1.79 V | B |
