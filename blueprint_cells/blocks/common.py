@@ -193,5 +193,5 @@ def kind_groups(sch, prefix):
         bulks = {sch.devices[n]["b"] for n in names}
         if len(bulks) > 1:
             raise lo.LayoutError(f"{sch.name}: {kind} devices on more than one bulk: {sorted(bulks)}")
-        groups.append(lo.Group(f"{prefix}{short}", kind, family_rows(sch, f"x{prefix}{short}", names), bulks.pop()))
+        groups.append(lo.Group(f"{prefix}{short}", kind, family_rows(sch, f"x{prefix}{kind}", names), bulks.pop()))
     return groups
