@@ -9,9 +9,9 @@
 * Master bias current, from outside into IBIAS (counted in the supply current).
 .param ibias = 50n
 * Cap bank and comparator codes of the +/-100 nA range: cap_code 7 is the bank's largest setting
-* (8 units). PLANNING: dsel_code, comparator not built.
+* (8 units); dsel_code 2 (DSEL1 high, DSEL0 low) is the comparator's 100 mV setting.
 .param cap_code = 7
-.param dsel_code = 1
+.param dsel_code = 2
 * Synchronous periods N and counter preset P of one conversion. PLANNING: sequencer not built.
 .param n_sync = 1024
 .param p_preset = 512

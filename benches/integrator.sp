@@ -8,7 +8,7 @@
 vdd avdd 0 {vdd}
 * Master current from AVDD into IBIAS; every gate of the OTA comes from the bias cell.
 ib avdd ibias {ibias}
-xbias avdd 0 ibias vbp vcp vcn vbn bias
+xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut avdd 0 inp inn out vbp vcp vcn vbn integrator_ota
 * INP sits at VREF and carries the AC stimulus.
 vinp inp 0 dc {vref} ac 1

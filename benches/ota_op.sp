@@ -11,7 +11,7 @@
 
 vdd avdd 0 {vdd}
 ib avdd ibias {ibias}
-xbias avdd 0 ibias vbp vcp vcn vbn bias
+xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut avdd 0 inp inn out vbp vcp vcn vbn integrator_ota
 vinp inp 0 dc {vref} ac 1
 * Servo as in the integrator bench, target = VREF: no shift.

@@ -18,7 +18,7 @@
 
 vdd avdd 0 {vdd}
 ib avdd ibias {ibias}
-xbias avdd 0 ibias vbp vcp vcn vbn bias
+xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut avdd 0 iin vref_pin sum out sync rst cap0 cap1 cap2 vbp vcp vcn vbn integrator
 * Codes: CAP from conditions (bit k of cap_code); SYNC high from 2 us on (synchronous step).
 vcap0 cap0 0 {vdd*(floor(cap_code) - 2*floor(cap_code/2))}

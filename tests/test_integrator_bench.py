@@ -13,11 +13,13 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 # Stand-in cells: bias drives fixed gates; the amplifier is a piecewise-linear transfer about VREF,
 # slope a_lo below VREF and a_hi above, clamped at VREF +/- clamp.
 STANDIN = """* stand-in cells for the measurement test (bench parts only)
-.subckt bias AVDD AVSS IBIAS VBP VCP VCN VBN
+.subckt bias AVDD AVSS IBIAS VBP VCP VCN VBN VBNC VBPC
 vbp VBP 0 2.5
 vcp VCP 0 2.0
 vcn VCN 0 1.0
 vbn VBN 0 0.6
+vbnc VBNC 0 0.6
+vbpc VBPC 0 2.5
 rib IBIAS 0 1meg
 .ends
 .subckt integrator_ota AVDD AVSS INP INN OUT VBP VCP VCN VBN

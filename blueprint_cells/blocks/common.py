@@ -155,6 +155,23 @@ def header(sch, what):
 
 
 MAX_ROW = 16  # units in one row before a family is folded onto a second row
+MAX_TRACKS = 8  # source/drain nets under one row of plain units
+ROWS_PER_RING = 2  # rows of plain units in one ring: every unit then lies within 15 um of its ring
+
+
+def _chunks(units):
+    """Split a row where it would pass MAX_ROW units or MAX_TRACKS source/drain nets: each net is a
+    track under the row, and a row's tracks must leave its units within reach of the ring's taps."""
+    chunk, nets = [], set()
+    for unit in units:
+        grown = nets | {unit.left, unit.right}
+        if chunk and (len(chunk) == MAX_ROW or len(grown) > MAX_TRACKS):
+            yield chunk
+            chunk, grown = [], {unit.left, unit.right}
+        chunk.append(unit)
+        nets = grown
+    if chunk:
+        yield chunk
 
 
 def family_rows(sch, prefix, names):
@@ -175,8 +192,7 @@ def family_rows(sch, prefix, names):
             count[name] = count.get(name, 0) + 1
             units.append(lo.Unit(f"{prefix}_{name}_{count[name]}", d["kind"], w, l, d["s"], d["g"], d["d"], d["b"]))
         bulk, kind = units[0].bulk, units[0].kind
-        for start in range(0, len(units), MAX_ROW):
-            chunk = units[start:start + MAX_ROW]
+        for chunk in _chunks(units):
             k = len(rows)
             rows.append([lo.Unit(f"{prefix}_dummy{k}l", kind, w, l, bulk, bulk, bulk, bulk, dummy=True)] + chunk +
                         [lo.Unit(f"{prefix}_dummy{k}r", kind, w, l, bulk, bulk, bulk, bulk, dummy=True)])
@@ -193,5 +209,9 @@ def kind_groups(sch, prefix):
         bulks = {sch.devices[n]["b"] for n in names}
         if len(bulks) > 1:
             raise lo.LayoutError(f"{sch.name}: {kind} devices on more than one bulk: {sorted(bulks)}")
-        groups.append(lo.Group(f"{prefix}{short}", kind, family_rows(sch, f"x{prefix}{kind}", names), bulks.pop()))
+        rows, bulk = family_rows(sch, f"x{prefix}{kind}", names), bulks.pop()
+        # At most ROWS_PER_RING rows in one ring, so no diffusion lies 15 um from a tap (LU.2, LU.3).
+        for k in range(0, len(rows), ROWS_PER_RING):
+            suffix = "" if len(rows) <= ROWS_PER_RING else str(k // ROWS_PER_RING)
+            groups.append(lo.Group(f"{prefix}{short}{suffix}", kind, rows[k:k + ROWS_PER_RING], bulk))
     return groups
