@@ -1,7 +1,7 @@
 # blueprint-cells jobs (architecture, section 7): layouts, sign-off, tests.
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BLOCKS := bias integrator_ota cap_bank integrator sampler
+BLOCKS := bias integrator_ota cap_bank integrator comparator sampler
 
 .PHONY: layout signoff signoff-pre test check-rings
 

@@ -160,18 +160,24 @@ def evaluate(folder):
     return lines, fs
 
 
-def main(argv=None):
+def run_post(bench, judge):
+    """A bench's post script: judge the run folder $SIGNOFF_DIR and print its lines; on any error print it
+    and exit 1 with no figure."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("ERROR range: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"ERROR {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        lines, _ = evaluate(folder)
+        lines, _ = judge(folder)
     except RangeError as error:
-        print(f"ERROR range: {error}", file=sys.stderr)
+        print(f"ERROR {bench}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return run_post("range", evaluate)
 
 
 if __name__ == "__main__":

@@ -6,11 +6,11 @@ renamed; all are drawn flat in one cell with one routing channel.
 from functools import partial
 
 from .. import layout as lo
-from . import bias, cap_bank, integrator, integrator_ota, sampler
+from . import bias, cap_bank, comparator, integrator, integrator_ota, sampler
 from .common import groups_of, header
 
 MODULES = {"bias": bias, "integrator_ota": integrator_ota, "cap_bank": cap_bank, "integrator": integrator,
-           "sampler": sampler}
+           "comparator": comparator, "sampler": sampler}
 PLANS = {name: module.plan for name, module in MODULES.items()}
 
 

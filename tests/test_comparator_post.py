@@ -1,0 +1,250 @@
+"""The comparator bench's post script on waveforms written here (synthetic, small): an ideal comparator with
+chosen thresholds and delays, sampled at CLK; unequal thresholds each way, values just past each limit read as
+they are, the search's smallest caught edge in either order, and runs it must refuse (no crossing, a missing
+or garbled waveform, a missing manifest line, an undecided search, a sampler that did not hold)."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from blueprint_cells.benches import comparator as post
+
+ROOT = Path(__file__).resolve().parent.parent
+VREF, VDD, T = 1.5, 3.3, 4e-6
+SLOPES = {"s0": 1e3, "s1": 66.4e3, "s2": 119.5e3}
+A = 0.25
+EDGE = 1e-9
+
+
+def comparator_out(corners, dp, dn, td_r, td_f):
+    """OUT's transitions (time, state) for VIN given by PWL corners, starting low."""
+    state, moves = 0, []
+    for (ta, va), (tb, vb) in zip(corners, corners[1:]):
+        level = VREF + dp if state == 0 else VREF - dn
+        if state == 0 and va < level <= vb or state == 1 and va > level >= vb:
+            t = ta + (tb - ta) * (level - va) / (vb - va)
+            state = 1 - state
+            moves.append((t + (td_r if state else td_f), state))
+    return moves
+
+
+def pwl_at(points, t):
+    for (ta, va), (tb, vb) in zip(points, points[1:]):
+        if ta <= t <= tb:
+            return va if tb == ta else va + (vb - va) * (t - ta) / (tb - ta)
+    return points[-1][1] if t > points[-1][0] else points[0][1]
+
+
+def write_run(folder, name, corners, t_end, dp, dn, td_r, td_f, clock=True, d_stray=None):
+    """The run's four waveforms on one time base: VIN from corners, OUT from an ideal comparator, CLK rising at
+    T/2 + kT, D = OUT at each rising edge (1 ns later); d_stray = t flips D there, away from any edge."""
+    moves = comparator_out(corners, dp, dn, td_r, td_f)
+    out = [(0.0, 0.0)]
+    for t, s in moves:
+        out += [(t - EDGE / 2, (1 - s) * VDD), (t + EDGE / 2, s * VDD)]
+    out.append((t_end, out[-1][1]))
+    clk, d = [(0.0, 0.0)], [(0.0, 0.0)]
+    e = T / 2
+    while clock and e + T / 2 + EDGE < t_end:
+        clk += [(e - EDGE / 2, 0.0), (e + EDGE / 2, VDD), (e + T / 2 - EDGE / 2, VDD), (e + T / 2 + EDGE / 2, 0.0)]
+        level = pwl_at(out, e)
+        d += [(e + EDGE, d[-1][1]), (e + 2 * EDGE, VDD if level > VDD / 2 else 0.0)]
+        e += T
+    if d_stray is not None:
+        was = pwl_at(d, d_stray)
+        d = [p for p in d if p[0] < d_stray] + [(d_stray, was), (d_stray + EDGE, VDD - was), (t_end, VDD - was)]
+    clk.append((t_end, clk[-1][1]))
+    d.append((t_end, d[-1][1]))
+    times = sorted({round(t, 15) for wave in (corners, out, clk, d) for t, _ in wave if 0 <= t <= t_end})
+    waves = {"vin": corners, "out": out, "d": d, "clk": clk}
+    files = []
+    for signal, points in waves.items():
+        fname = f"cmp_{name}_{signal}.txt"
+        (folder / fname).write_text("".join(f" {t:.12e}  {pwl_at(points, t):.12e} \n" for t in times))
+        files.append(fname)
+    return f"run {name} " + " ".join(files)
+
+
+def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=None, n=10, step_mv=1.5, n_lo=4):
+    """A run folder as the deck writes it: the slow triangle, then a search per loop slope whose candidate edges
+    step by step_mv in U from n_lo steps below the crossing (rises and falls each aligned to their own edge)."""
+    lines = [f"vref {VREF}", f"vdd {VDD}", f"t_clk {T}"] + [f"slope {k} {v:g}" for k, v in SLOPES.items()]
+    s0 = SLOPES["s0"]
+    t1, t2, t3 = 2 * A / s0, 4 * A / s0, 6 * A / s0
+    corners = [(0.0, VREF - A), (t1, VREF + A), (t2, VREF - A), (t3, VREF + A), (t3 + T, VREF + A)]
+    lines.append(write_run(folder, "static", corners, t3 + T, dp, dn, td_r, td_f, clock=False))
+    for t0, t1_ in ((0, t1), (t2, t3)):
+        lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e}")
+    lines.append(f"window static s0 fall {t1 + 50e-9:.9e} {t2 - 50e-9:.9e}")
+    for name in ("s1", "s2"):
+        s = SLOPES[name]
+        tr, dt = 2 * A / s, step_mv * 1e-3 / s
+        corners, windows = [(0.0, VREF - A)], []
+        for i in range(n):
+            x = (i - n_lo) * dt
+            # Rise: OUT crosses x before the edge at T/2 + (8i + 2) T; fall: likewise at the edge 4 T later.
+            edge = T / 2 + (8 * i + 2) * T
+            start = edge - x - td_r - (A + dp) / s
+            top = start + tr
+            fall = edge + 4 * T - x - td_f - (A + dn) / s
+            corners += [(start, VREF - A), (top, VREF + A), (fall, VREF + A), (fall + tr, VREF - A)]
+            windows += [f"window {name} {name} rise {start + 50e-9:.9e} {top - 50e-9:.9e}",
+                        f"window {name} {name} fall {fall + 50e-9:.9e} {fall + tr - 50e-9:.9e}"]
+        t_end = T / 2 + 8 * n * T + T
+        corners.append((t_end, VREF - A))
+        lines.append(write_run(folder, name, corners, t_end, dp, dn, td_r, td_f,
+                               d_stray=d_stray if name == "s1" else None))
+        lines.append(f"step {name} {dt:.6e}")
+        lines += windows
+    lines = [line for line in lines if line.split()[0] not in drop]
+    (folder / post.MANIFEST).write_text("\n".join(lines) + "\n")
+
+
+def figures(folder):
+    return post.evaluate(folder)[1]
+
+
+def test_equal_thresholds(tmp_path):
+    make_folder(tmp_path)
+    got = figures(tmp_path)
+    assert got[("static", "rise")] == pytest.approx(100, abs=0.01)
+    assert got[("static", "fall")] == pytest.approx(100, abs=0.01)
+    for name in ("s1", "s2"):
+        for sense in ("rise", "fall"):
+            # The smallest caught edge: at or above the threshold, within one step.
+            assert 100 - 0.01 <= got[(name, sense)] <= 100 + post.RESOLUTION_MV
+
+
+@pytest.mark.parametrize("dp,dn", [(0.115, 0.085), (0.09, 0.11)])
+def test_unequal_thresholds_each_way(tmp_path, dp, dn):
+    make_folder(tmp_path, dp=dp, dn=dn)
+    got = figures(tmp_path)
+    assert got[("static", "rise")] == pytest.approx(dp * 1e3, abs=0.01)
+    assert got[("static", "fall")] == pytest.approx(dn * 1e3, abs=0.01)
+    for name in ("s1", "s2"):
+        assert dp * 1e3 - 0.01 <= got[(name, "rise")] <= dp * 1e3 + post.RESOLUTION_MV
+        assert dn * 1e3 - 0.01 <= got[(name, "fall")] <= dn * 1e3 + post.RESOLUTION_MV
+
+
+def test_delay_adds_slope_times_delay(tmp_path):
+    make_folder(tmp_path, dp=0.09, dn=0.11, td_r=300e-9, td_f=500e-9)
+    lines, got = post.evaluate(tmp_path)
+    assert got[("static", "rise")] == pytest.approx(90 + 0.3, abs=0.01)
+    assert got[("static", "fall")] == pytest.approx(110 + 0.5, abs=0.01)
+    for name in ("s1", "s2"):
+        s = SLOPES[name] * 1e3  # mV/s
+        assert 90 + s * 300e-9 - 0.01 <= got[(name, "rise")] <= 90 + s * 300e-9 + post.RESOLUTION_MV
+        assert 110 + s * 500e-9 - 0.01 <= got[(name, "fall")] <= 110 + s * 500e-9 + post.RESOLUTION_MV
+        assert any(line.startswith(f"t_cmp_rise_{name}_ns = 300.") or line.startswith(f"t_cmp_rise_{name}_ns = 299.9")
+                   for line in lines)
+
+
+@pytest.mark.parametrize("dp,dn", [(0.0799, 0.1201), (0.1201, 0.0799)])
+def test_just_past_each_limit_reads_as_it_is(tmp_path, dp, dn):
+    make_folder(tmp_path, dp=dp, dn=dn)
+    lines, got = post.evaluate(tmp_path)
+    assert f"delta_pos_mv = {dp * 1e3:.3f}" in lines
+    assert f"delta_neg_mv = {dn * 1e3:.3f}" in lines
+    assert got[("s1", "rise")] >= dp * 1e3 - 0.01 and got[("s2", "fall")] >= dn * 1e3 - 0.01
+
+
+def test_six_values_printed(tmp_path):
+    make_folder(tmp_path)
+    lines, _ = post.evaluate(tmp_path)
+    assert sum(line.startswith("delta_pos_mv = ") for line in lines) == 3
+    assert sum(line.startswith("delta_neg_mv = ") for line in lines) == 3
+    assert "slope1_mv_per_us = 66.4" in lines and "slope2_mv_per_us = 119.5" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_takes_the_smallest_caught_edge(order):
+    pairs = [(0.1000, False), (0.1015, False), (0.1030, True), (0.1045, True), (0.2500, True), (-0.3, False)]
+    u, gap = post.loop_threshold(pairs[::order])
+    assert u == pytest.approx(0.1030) and gap == pytest.approx(0.0015)
+
+
+@pytest.mark.parametrize("pairs,says", [
+    ([(0.10, False), (0.11, False)], "no edge caught"),
+    ([(0.10, True), (0.11, True)], "every edge caught"),
+    ([(0.10, False), (0.11, True)], "over the resolution"),
+    ([(0.100, False), (0.101, True), (0.102, False)], "no threshold"),
+])
+def test_undecided_search_fails(pairs, says):
+    with pytest.raises(post.ComparatorError, match=says):
+        post.loop_threshold(pairs)
+
+
+def test_search_not_reaching_the_threshold_fails(tmp_path):
+    # Every candidate edge comes after the crossing: the largest miss below is an edge a period earlier.
+    make_folder(tmp_path, n_lo=-2)
+    with pytest.raises(post.ComparatorError, match="over the resolution"):
+        figures(tmp_path)
+
+
+def test_ramp_without_crossing_fails(tmp_path):
+    make_folder(tmp_path, dp=0.3)
+    with pytest.raises(post.ComparatorError, match="never crosses"):
+        figures(tmp_path)
+
+
+def test_missing_waveform_fails(tmp_path):
+    make_folder(tmp_path)
+    (tmp_path / "cmp_s2_d.txt").unlink()
+    with pytest.raises(post.ComparatorError, match="cmp_s2_d.txt: waveform missing"):
+        figures(tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    make_folder(tmp_path)
+    path = tmp_path / "cmp_static_out.txt"
+    text = path.read_text().splitlines()
+    text[3] = " 1.0e-06  3.3e+00junk"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(post.ComparatorError, match="cmp_static_out.txt:4"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("key", ["vdd", "slope", "step_not_needed", "window"])
+def test_missing_manifest_line_fails(tmp_path, key):
+    if key == "step_not_needed":
+        make_folder(tmp_path, drop=("step",))
+        assert figures(tmp_path)  # the step lines are for reading, the search needs none
+        return
+    make_folder(tmp_path, drop=(key,))
+    with pytest.raises(post.ComparatorError, match=f"no {key}|no rise window|no fall window"):
+        figures(tmp_path)
+
+
+def test_missing_manifest_fails(tmp_path):
+    with pytest.raises(post.ComparatorError, match="no manifest"):
+        figures(tmp_path)
+
+
+def test_sampler_that_did_not_hold_fails(tmp_path):
+    # D flips 1 us after an edge, with no edge near.
+    make_folder(tmp_path, d_stray=T / 2 + 9 * T + 1e-6)
+    with pytest.raises(post.ComparatorError, match="did not hold"):
+        figures(tmp_path)
+
+
+def run_cli(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "blueprint_cells.benches.comparator"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_cli_prints_figures(tmp_path):
+    make_folder(tmp_path, dp=0.09, dn=0.11)
+    done = run_cli(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "delta_pos_mv = 90.000" in done.stdout.splitlines()
+
+
+def test_cli_fails_loudly_without_figure(tmp_path):
+    make_folder(tmp_path)
+    (tmp_path / "cmp_s1_vin.txt").write_text("")
+    done = run_cli(tmp_path)
+    assert done.returncode != 0 and "delta_" not in done.stdout
+    assert "waveform empty" in done.stderr
