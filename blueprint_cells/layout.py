@@ -134,7 +134,7 @@ def draw_group(cell, group, x0, y0):
     gap, row_gap = dbu(tech.DEVICE_GAP), dbu(tech.ROW_GAP)
     inner_x = x0 + tw + dbu(tech.RING_GAP)
     y = y0 + tw + dbu(0.45)
-    tracks, outlines, right_edge, units = [], [], inner_x, []
+    tracks, right_edge, units = [], inner_x, []
     for row in group.rows:
         cells = [magic.load_device(layout, u.kind, u.w, u.l) for u in row]
         sd_nets = list(dict.fromkeys(n for u in row for n in (u.left, u.right)))
@@ -142,18 +142,17 @@ def draw_group(cell, group, x0, y0):
         sd_y = {net: y + pitch // 2 + i * pitch for i, net in enumerate(sd_nets)}
         y += len(sd_nets) * pitch + row_gap
         # Units left to right, diffusions DEVICE_GAP apart, outlines' bottoms on one line.
-        x, placed = inner_x, []
+        placed = []
         for unit, dev in zip(row, cells):
             box, diff = dev.bbox(), _diff(dev)
             if not placed:
-                dx = x - box.left
+                dx = inner_x - box.left
             else:
                 dx = placed[-1][2] + gap - diff.left
             trans = db.Trans(db.Vector(dx, y - box.bottom))
             cell.insert(db.CellInstArray(dev.cell_index(), trans))
             placed.append((unit, dev, (trans * diff).right, trans))
             units.append((dev, trans))
-            outlines.append(trans * box)
         row_top = max((t * d.bbox()).top for _, d, _, t in placed)
         right_edge = max(right_edge, max((t * d.bbox()).right for _, d, _, t in placed))
         y = row_top + row_gap
@@ -184,23 +183,17 @@ def draw_group(cell, group, x0, y0):
     mcon(cell, cx, cy)
     via1(cell, cx, cy)
     tracks.append(Track(group.ring_net, cy, cx, cx))
-    # Implants and hvntm over each row's units as one shape, so neighbours never leave a sliver.
+    # The units' implant (and hvntm for nfet) as one box over the group, inside the ring's own implant,
+    # so neighbouring units leave no sliver between them (nsdm.1, psdm.1, hvntm.2).
     implant = "nsdm" if group.kind == "nfet" else "psdm"
-    rows_box = db.Box()
-    for box in outlines:
-        rows_box += box
     for name in (implant, "hvntm") if group.kind == "nfet" else (implant,):
         idx = layer(layout, name)
         region = db.Region()
         for dev, trans in units:
             region += db.Region(dev.begin_shapes_rec(idx)).transformed(trans)
         if not region.is_empty():
-            # Fill along each row between neighbours: the hull of the row, clipped to the hole.
-            filled = db.Region()
-            for part in region.merged().each():
-                filled += db.Region(part.bbox())
-            filled = db.Region(filled.bbox()) & db.Region(hole.enlarged(-dbu(0.13), -dbu(0.13)))
-            cell.shapes(idx).insert(filled.merged())
+            inside = db.Region(hole.enlarged(-dbu(0.13), -dbu(0.13)))
+            cell.shapes(idx).insert((db.Region(region.bbox()) & inside).merged())
     group.tracks, group.box = tracks, (ring_box if group.kind == "nfet" else ring_box.enlarged(dbu(tech.NWELL_TAP_ENC), dbu(tech.NWELL_TAP_ENC)))
     if group.kind == "pfet":
         rect(cell, "nwell", group.box)
