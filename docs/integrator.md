@@ -2,7 +2,7 @@
 
 The integrator (integrator_ota and cap_bank in feedback, input, steering and reset switches) and its
 range bench (architecture, sections 2 to 5 and 9; design review L1, O4, B2). Figures on the
-schematic (runs A, B) and after extraction (run D).
+schematic (runs A, B) and after extraction (runs D, E).
 
 ## 1. Figures
 
@@ -12,6 +12,8 @@ schematic (runs A, B) and after extraction (run D).
 | range.fs_na, 17 corners, after extraction | 100 nA at ff_3v6_m40, ff_3v6_125 and fs_3v6_m40 (17 values 100 to 120) | D |
 | integrator.gain_db over the new window 0.65 to 2.35 V, 17 corners | 78.88 dB at ss_3v0_125 (17 values 78.88 to 82.38) | B |
 | range deck time, one corner (4 jobs on the machine): schematic / extracted | 47 to 62 s / 129 to 160 s | A, D |
+| range.fs_na after the bias gained the comparator's branches: extracted / schematic | 100 nA at ss_3v6_m40 / at ff_3v6_m40 (17 values 100 to 120 each) | E |
+| range deck time at tt, extracted, one core on an idle machine | 141 s | F |
 
 range.fs_na per corner, schematic (A) and extracted (D); fs is the lower sign; the grid is 50, 100, 110, 120 nA per sign.
 
@@ -46,6 +48,9 @@ range.fs_na per corner, schematic (A) and extracted (D); fs is the lower sign; t
   v(sum), v(d_a), i(vsol) added to its wrdata line, tt models, 3.3 V, 27 C, `ngspice -b`, 2026-12-21.
 - D: `signoff sim build/helper_range/range.toml range -j 4 --out build/helper_range/sim_post_all`,
   2026-12-21, on the layouts then in build/gds (cap_bank and integrator drawn from these schematics).
+- E: `make layout && signoff run signoff/channel.toml` and `signoff run signoff/channel.toml -D variant=pre
+  -D layout=`, 2026-12-21, after the bias gained the comparator's two branches.
+- F: `signoff sim signoff/channel.toml range -j 1 --corner tt`, 2026-12-21.
 
 ## 2. Cap bank and the swing sum
 

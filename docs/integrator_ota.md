@@ -10,6 +10,7 @@ design review O3, O4, B2). Figures before extraction (runs A, B) and after it (r
 | integrator.gain_db, lowest over the window, 17 corners | 77.84 dB at ss_3v0_125 (17 values 77.84 to 81.79) | A |
 | integrator.gain_db at tt | 80.80 dB, at out = 0.62 V | A |
 | integrator.gain_db after extraction, 17 corners | 77.84 dB at ss_3v0_125 (17 values 77.84 to 81.79) | C |
+| integrator.gain_db after extraction on today's window 0.65 to 2.35 V (V_sw 0.85 V from the cap bank) | 78.883 dB at ss_3v0_125 (17 values 78.883 to 82.377) | D |
 | drc, lvs, pex of bias and integrator_ota | pass; lvs 8 and 11 devices match (units merged) | C |
 | bias.area_um2 / integrator_ota.area_um2 (drawn) | 3061 / 7401 um2 | C |
 | gain at tt, out = VREF: simulated / from the gm-gds formula of section 6 | 86.83 dB / 87.35 dB | B |
@@ -22,6 +23,8 @@ design review O3, O4, B2). Figures before extraction (runs A, B) and after it (r
 - B: `ngspice -b benches/ota_op.sp` (tt models, 3.3 V, 27 C), 2026-12-21.
 - C: `make layout && signoff run signoff/channel.toml` (post-extraction, capacitance only), 2026-12-21;
   the run's whole verdict was OPEN, every other failure on the pending list.
+- D: the same command later on 2026-12-21, once the cap bank had set V_sw to 0.85 V and the bias had
+  gained the comparator's two branches (the OTA's four unchanged).
 
 ## 2. Topology
 
