@@ -31,11 +31,12 @@ class Verdict:
     text: str
 
 
-def _region(layout, cell, name, flat=True):
+def _region(layout, cell, name):
+    """A layer of the cell and all below it, flattened and merged."""
     index = layout.find_layer(*tech.LAYERS[name])
     if index is None:
         return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged() if flat else db.Region(cell.shapes(index)).merged()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def read(path):

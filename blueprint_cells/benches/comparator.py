@@ -22,7 +22,7 @@ import bisect
 import sys
 from pathlib import Path
 
-from blueprint_cells.benches.range import RangeError, _float, read_waveform, run_post
+from blueprint_cells.benches.range import RangeError, _float, manifest_lines, read_waveform, run_post
 
 MANIFEST = "comparator_cases.txt"
 SLOPES = ("s0", "s1", "s2")
@@ -45,14 +45,9 @@ class ComparatorError(RangeError):
 def read_manifest(path):
     """Conditions, slopes, runs and windows of a run folder's manifest."""
     path = Path(path)
-    if not path.is_file():
-        raise ComparatorError(f"{path}: no manifest (the deck did not run to its cases)")
     found = {"slopes": {}, "runs": {}, "steps": {}, "windows": [], "probes": []}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path.name}:{number}"
-        words = line.split()
-        if not words:
-            continue
+    for where, words in manifest_lines(path, ComparatorError, "cases"):
+        line = " ".join(words)
         key = words[0]
         try:
             if key in ("vref", "vdd", "t_clk") and len(words) == 2 and key not in found:

@@ -34,17 +34,23 @@ def _float(text, where):
     return value
 
 
+def manifest_lines(path, error, what):
+    """(where, words) of each non-empty line of a run folder's manifest; a missing one raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no manifest (the deck did not run to its {what})")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words:
+            yield f"{path.name}:{number}", words
+
+
 def read_manifest(path):
     """The window, the judged span, the grid and the finished trials of a run folder's manifest."""
     path = Path(path)
-    if not path.is_file():
-        raise RangeError(f"{path}: no manifest (the deck did not run to its trials)")
     found = {"trials": {}}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path.name}:{number}"
-        words = line.split()
-        if not words:
-            continue
+    for where, words in manifest_lines(path, RangeError, "trials"):
+        line = " ".join(words)
         key = words[0]
         if key in ("vref", "v_sw") and len(words) == 2 and key not in found:
             found[key] = _float(words[1], where)
