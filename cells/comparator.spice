@@ -1,75 +1,126 @@
-* comparator: hysteretic comparator, NMOS pair, latch and current-starved output, delta capacitor-ratioed to VREF
-* (architecture, sections 2, 9 and 11; design review L5; the semi-synchronous paper, section III, figure 5b).
-* DRAFT: does not meet the delta rows or the current budget yet (comparator design note, sections 1 and 4).
-* OUT high once VIN rises above VREF + delta, low once it falls below VREF - delta. The threshold node T (gate of
-* xin_n) carries 17 MIM units: at each flip of OUT it is reset to VREF, then one unit's bottom plate k is kicked
-* between VREF and AVSS, so delta = VREF/17 less T's parasitic share: a capacitor ratio, independent of supply and
-* temperature. DSEL 00 0 mV, 01 10 mV (a current unbalance of the pair), 10 100 mV (the kick), 11 both.
+* ------------------------------------------------------------------------------------------------
+* comparator: hysteretic comparator, delta from a capacitor ratio
+* ------------------------------------------------------------------------------------------------
 .subckt comparator AVDD AVSS VIN VREF OUT DSEL0 DSEL1 VBNC VBPC
-xin_p a VIN tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2
-xin_n m t tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2
-xtail tail VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1
-xload_a a a AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1
-xload_m m m AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1
-* second stage: copies of the branch currents into a latch (diode + cross-coupled NMOS)
-xs2_pa b a AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
-xs2_pm bm m AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
-xl_b b b AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=1
-xl_bm bm bm AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=1
-xx_b b bm AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.03 l=1 m=1
-xx_bm bm b AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.03 l=1 m=1
-* third stage: push-pull from the latch, c = not b
-xs3_n c b AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=1
-xs3_nm pd bm AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=1
-xs3_pd pd pd AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
-xs3_p c pd AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
-* OUT = not c: starved both sides (limits the crossover while c slews)
-xo1_sp so1p VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=8
-xo1_p OUT c so1p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xo1_n OUT c so1n AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xo1_sn so1n VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=8
-xo2_p ob OUT AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xo2_n ob OUT AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-* delay chain: e_b both starved (sets the reset time), e, f_b, f top-starved
-xe1_sp se1p VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 m=1
-xe1_p e_b OUT se1p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xe1_n e_b OUT se1n AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xe1_sn se1n VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 m=1
-xe2_sp se2p VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 m=1
-xe2_p e e_b se2p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xe2_n e e_b AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xf1_sp sf1p VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 m=1
-xf1_p f_b e sf1p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xf1_n f_b e AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xf2_sp sf2p VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 m=1
-xf2_p f f_b sf2p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xf2_n f f_b AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-* reset of T to VREF from a flip of OUT until e follows it
-xrst_ro r1 OUT VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=1
-xrst_re t e r1 AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1
-xrst_rd t f_b t AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
-xrst_fo r2 ob VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=1
-xrst_fe t e r2 AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=1
-xrst_fd t f_b t AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-* clamp: T within about a threshold of VREF
-xclamp_n t VREF VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1
-xclamp_p t VREF VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=1
-* kick; held at VREF unless DSEL1
-xkick_d k f kd AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xkick_s kd DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xkick_u k f_b VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xkick_h k dsel1_b VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xid1_p dsel1_b DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xid1_n dsel1_b DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xc_kick t k sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
-xc_hold t VREF sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=16
-* 10 mV: with DSEL0, a few nA pulled from a while OUT is high and pushed into it while OUT is low
-xh_dn hd OUT hdi AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xh_dns a DSEL0 hd AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xh_dni hdi VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 m=1
-xh_up hu OUT hui AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xh_ups a dsel0_b hu AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xh_upi hui VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 m=1
-xid0_p dsel0_b DSEL0 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xid0_n dsel0_b DSEL0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- upper detector, VIN against th
+* The clamp holds xu a little above the gain stage's trip, so xu swings tens of mV, not a volt,
+* when VIN crosses. It drains into the tail, so the detector draws its tail current and no more.
+xup_in        xu   VIN   tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
+xup_ref       yu   th    tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
+xup_tail      tu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
+xup_load      yu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
+xup_mirror    xu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
+xup_clamp     tu   vcl   xu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xup_enable    pu   d     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 m=1
+xup_gain      zu   xu    pu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+xup_sink      zu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   m=1
+
+* ---------------------------------------------------------------- lower detector, tl against VIN
+xdn_in        xd   tl    td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
+xdn_ref       yd   VIN   td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
+xdn_tail      td   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
+xdn_load      yd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
+xdn_mirror    xd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
+xdn_clamp     td   vcl   xd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xdn_enable    pd   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 m=1
+xdn_gain      zd   xd    pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+xdn_sink      zd   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   m=1
+
+* ---------------------------------------------------------------- clamp gate
+* A replica of the gain stage at its trip over a replica of the clamp at a tenth of its
+* width ratio: the clamps carry about 1 nA when their node reaches the trip.
+xcg_gain      rs   rs    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 m=1
+xcg_clamp     vcl  vcl   rs  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=1   m=1
+xcg_sink      vcl  VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=1
+
+* ---------------------------------------------------------------- set-reset latch
+* Each detector is heard only while d says its threshold is the live one, so a detector that
+* is still settling after a flip can't flip the latch back.
+xset_pa       sb   zu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xset_pb       sb   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xset_na       sb   zu    sn  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xset_nb       sn   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xreset_pa     rb   zd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xreset_pb     rb   d     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xreset_na     rb   zd    rn  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xreset_nb     rn   d     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xq_pa         q    sb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xq_pb         q    qb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xq_na         q    sb    qn  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xq_nb         qn   qb    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_pa        qb   rb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_pb        qb   q     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_na        qb   rb    qbn AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_nb        qbn  q     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- output
+xout_p        OUT  qb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xout_n        OUT  qb    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- threshold refresh
+xrefresh_up_n th   q     VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_up_p th   qb    VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_dn_n tl   qb    VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_dn_p tl   q     VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 m=1
+
+* ---------------------------------------------------------------- delay from q to d
+* The starved stage slews dl; the long devices of dn keep the crowbar small while dl passes.
+xdelay_sp     ds   VBPC  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   m=1
+xdelay_p      dl   qb    ds  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xdelay_n      dl   qb    dt  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xdelay_sn     dt   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   m=1
+xslow_p       dn   dl    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   m=1
+xslow_n       dn   dl    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   m=1
+xsharp_p      d    dn    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xsharp_n      d    dn    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xinvd_p       db   d     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xinvd_n       db   d     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- delta select
+xinv0_p       ds0b DSEL0 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xinv0_n       ds0b DSEL0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xinv1_p       ds1b DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xinv1_n       ds1b DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- kick selects
+* gu low (ku to VREF) while db and DSEL1 are high; hd high (kd to AVSS) while d and DSEL1 are.
+* The 10 mV pair (gj, hj) does the same from DSEL0.
+xselu_pa      gu   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselu_pb      gu   DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselu_na      gu   db    gun AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselu_nb      gun  DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseld_pa      hdp  db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseld_pb      hd   ds1b  hdp AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseld_na      hd   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseld_nb      hd   ds1b  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselju_pa     gj   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselju_pb     gj   DSEL0 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselju_na     gj   db    gjn AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselju_nb     gjn  DSEL0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseljd_pa     hjp  db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseljd_pb     hj   ds0b  hjp AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseljd_na     hj   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseljd_nb     hj   ds0b  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- kick drivers
+* Their pfets sit in a well of their own at VREF: in the AVDD well the body effect left them
+* almost off at sf, 3.6 V, -40 C, and a kick took microseconds.
+xkicku_p      ku   gu    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkicku_n      ku   gu    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickd_p      kd   hd    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickd_n      kd   hd    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickju_p     ju   gj    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickju_n     ju   gj    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickjd_p     jd   hj    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickjd_n     jd   hj    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
+* ---------------------------------------------------------------- threshold capacitors
+* delta = VREF x kick / total on each threshold node: 1 of 16 units, 10 mV from one 2 um unit.
+xcap_up_hold  th   VREF  sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
+xcap_up_kick  th   ku    sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
+xcap_up_ten   th   ju    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
+xcap_dn_hold  tl   VREF  sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
+xcap_dn_kick  tl   kd    sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
+xcap_dn_ten   tl   jd    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
 .ends comparator
