@@ -1,11 +1,10 @@
-"""klayout.db helpers: rows of Magic-drawn units, met2 tracks, met1 stubs and spines, rings, labels
-(architecture, section 6).
-
-A group is rows of units inside one closed tap ring. Below each row run its source/drain tracks and
-above it its gate tracks (met2, one per net); each terminal reaches its track by a met1 stub and a
-via1. Tracks leave the group to the left, where a block joins the tracks of one net with a met1
-spine in its routing channel. Rings are tap and li only, so no stub ever crosses ring metal.
-"""
+# ------------------------------------------------------------------------------------------------
+# layout.py: groups, tracks, channels and placement of units
+# ------------------------------------------------------------------------------------------------
+# A group is rows of units in one closed tap ring. Each net of a row runs on a met2 track (source
+# and drain tracks below the row, gate tracks above), reached by met1 stubs. Tracks leave the group
+# on the side it faces, into a channel where met1 spines join each net's tracks. Rings are tap and
+# li only, so stubs cross them freely.
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -13,6 +12,8 @@ import klayout.db as db
 from . import magic, tech
 from .tech import dbu
 
+
+# ---------------------------------------------------------------- descriptions
 
 class LayoutError(ValueError):
     """A description that cannot be drawn; raised before anything is drawn."""
@@ -52,6 +53,8 @@ class Group:
     box: db.Box = None
 
 
+# ---------------------------------------------------------------- drawing helpers
+
 def layer(layout, name):
     return layout.layer(*tech.LAYERS[name])
 
@@ -88,6 +91,8 @@ def label(cell, name, text, x, y):
     """A port label as text on a metal's label layer, in this cell."""
     cell.shapes(layer(cell.layout(), tech.LABEL_OF[name])).insert(db.Text(text, db.Trans(x, y)))
 
+
+# ---------------------------------------------------------------- groups
 
 def _terminals(device):
     """The met1 strips of a Magic unit: (left, right, gate) boxes in its own coordinates."""
@@ -200,6 +205,26 @@ def draw_group(cell, group, x0, y0):
     return group
 
 
+# ---------------------------------------------------------------- routing channels
+
+def track_runs(cell, tracks, spine_x, side):
+    """Run each track on met2 to its net's spine on the given side and land it there."""
+    tw, pad = dbu(tech.TRACK_W), dbu(tech.PAD_X) // 2
+    for t in tracks:
+        x = spine_x[t.net]
+        x0, x1 = (x - pad, max(t.x1, x)) if side == "left" else (min(t.x0, x), x + pad)
+        rect(cell, "met2", db.Box(x0, t.y - tw // 2, x1, t.y - tw // 2 + tw))
+    for t in tracks:
+        via1(cell, spine_x[t.net], t.y)
+
+
+def spine(cell, x, ys):
+    """The met1 spine at x over the heights ys; none for a single height."""
+    if len(set(ys)) > 1:
+        sw = dbu(tech.SPINE_W)
+        rect(cell, "met1", db.Box(x - sw // 2, min(ys) - dbu(tech.PAD_Y) // 2, x - sw // 2 + sw, max(ys) + dbu(tech.PAD_Y) // 2))
+
+
 def spines(cell, tracks, x_right, ports):
     """Join the tracks of each net with a met1 spine left of x_right (dbu); label the ports.
 
@@ -210,23 +235,17 @@ def spines(cell, tracks, x_right, ports):
     missing = [p for p in ports if p not in nets]
     if missing:
         raise LayoutError(f"ports with no wire: {', '.join(missing)}")
-    sp, sw = dbu(tech.SPINE_PITCH), dbu(tech.SPINE_W)
-    spine_x = {net: x_right - sp * (i + 1) for i, net in enumerate(nets)}
-    tw = dbu(tech.TRACK_W)
-    for t in tracks:
-        x = spine_x[t.net]
-        rect(cell, "met2", db.Box(x - dbu(tech.PAD_X) // 2, t.y - tw // 2, max(t.x1, x), t.y - tw // 2 + tw))
+    spine_x = {net: x_right - dbu(tech.SPINE_PITCH) * (i + 1) for i, net in enumerate(nets)}
+    track_runs(cell, tracks, spine_x, "left")
     for net in nets:
         ys = [t.y for t in tracks if t.net == net]
-        x = spine_x[net]
-        for yv in ys:
-            via1(cell, x, yv)
-        if len(ys) > 1:
-            rect(cell, "met1", db.Box(x - sw // 2, min(ys) - dbu(tech.PAD_Y) // 2, x - sw // 2 + sw, max(ys) + dbu(tech.PAD_Y) // 2))
+        spine(cell, spine_x[net], ys)
         if net in ports:
-            label(cell, "met1", net, x, min(ys))
-    return x_right - sp * (len(nets) + 1)
+            label(cell, "met1", net, spine_x[net], min(ys))
+    return x_right - dbu(tech.SPINE_PITCH) * (len(nets) + 1)
 
+
+# ---------------------------------------------------------------- drawn cells
 
 @dataclass
 class Built:
@@ -244,15 +263,11 @@ class Built:
 
 
 GROUP_SPACE = 2.5  # um between neighbouring groups' outlines: HV nwell to nwell of another net (nwell.8, 2.0) with margin
+FACE_GAP    = tech.NWELL_TAP_ENC + 0.6  # um from a group's facing ring edge to its channel's first spine slot
 
 
-def stack(name, groups, ports, header=(), dummies=False):
-    """Draw groups bottom to top in one new cell, join their tracks in a left channel, label ports.
-
-    Returns Built with the netlist written from the groups' units (the same description); with
-    dummies, the tied-off dummy units are written too (a primitive's whole description), else left
-    out as a block's hand-written schematic leaves them (LVS drops shorted dummies).
-    """
+def describe(name, groups, ports, header, dummies):
+    """Check every group and the names; returns the units and the netlist written from them."""
     from . import netlist  # netlist imports tech only; here to keep this module's imports light
     for group in groups:
         check_group(group)
@@ -261,25 +276,51 @@ def stack(name, groups, ports, header=(), dummies=False):
     twice = sorted({n for n in names if names.count(n) > 1})
     if twice:
         raise LayoutError(f"{name}: unit names used twice: {', '.join(twice)}")
+    group_names = [g.name for g in groups]
+    if len(set(group_names)) != len(group_names):
+        raise LayoutError(f"{name}: group names used twice: {group_names}")
     text = netlist.subckt(name, ports, [u for u in units if dummies or not u.dummy], header=header)
+    return units, text
+
+
+def draw_into(sub, group, x0, y0):
+    """A transistor or mim group drawn into its own subcell."""
+    if group.kind == "mim":
+        from .primitives.mim_array import draw_mim  # here, since mim_array draws with this module
+        return draw_mim(sub, group, x0, y0)
+    return draw_group(sub, group, x0, y0)
+
+
+def next_height(group):
+    """Height of the next group's ring above a placed group."""
+    return group.box.top + dbu(GROUP_SPACE) + (dbu(tech.NWELL_TAP_ENC) if group.kind == "nfet" else 0)
+
+
+def new_cell(name):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(name)
+    return layout, layout.create_cell(name)
+
+
+# ---------------------------------------------------------------- one column
+
+def stack(name, groups, ports, header=(), dummies=False):
+    """Draw groups bottom to top in one new cell, join their tracks in a left channel, label ports.
+
+    Returns Built with the netlist written from the groups' units (the same description); with
+    dummies, the tied-off dummy units are written too (a primitive's whole description), else left
+    out as a block's hand-written schematic leaves them (LVS drops shorted dummies).
+    """
+    units, text = describe(name, groups, ports, header, dummies)
+    layout, cell = new_cell(name)
     y = 0
-    names = [g.name for g in groups]
-    if len(set(names)) != len(names):
-        raise LayoutError(f"{name}: group names used twice: {names}")
     for group in groups:
         # Each group in a subcell of its own name, so a check can find a protected group by name.
         sub = layout.create_cell(f"{name}__{group.name}")
         cell.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
-        if group.kind == "mim":
-            from .primitives.mim_array import draw_mim  # here, since mim_array draws with this module
-            draw_mim(sub, group, 0, y)
-        else:
-            draw_group(sub, group, 0, y)
-        y = group.box.top + dbu(GROUP_SPACE) + (dbu(tech.NWELL_TAP_ENC) if group.kind == "nfet" else 0)
+        draw_into(sub, group, 0, y)
+        y = next_height(group)
     tracks = [t for g in groups for t in g.tracks]
-    spines(cell, tracks, -dbu(tech.NWELL_TAP_ENC) - dbu(0.6), ports)
+    spines(cell, tracks, -dbu(FACE_GAP), ports)
     rect(cell, "hvi", cell.bbox().enlarged(dbu(0.3), dbu(0.3)))
     return Built(layout, cell, text, list(ports), units)

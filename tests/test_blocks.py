@@ -1,5 +1,6 @@
-"""Blocks drawn from their schematics: the drawn description equals the schematic, ports are
-labelled on metal, every unit sits in a ring of its type."""
+# ------------------------------------------------------------------------------------------------
+# test_blocks.py: blocks drawn from their schematics
+# ------------------------------------------------------------------------------------------------
 from pathlib import Path
 
 import klayout.db as db
@@ -7,8 +8,8 @@ import pytest
 
 from blueprint_cells import layout as lo
 from blueprint_cells import netlist
-from blueprint_cells.blocks import BLOCKS
-from blueprint_cells.blocks.common import Schematic
+from blueprint_cells.blocks import BLOCKS, PLANS
+from blueprint_cells.blocks.common import Schematic, groups_of, nearest_first
 
 from helpers import label_on_metal, labels, region, ring_holes
 
@@ -72,3 +73,27 @@ def test_ota_without_a_named_role_refused(tmp_path):
     path.write_text(text)
     with pytest.raises(lo.LayoutError):
         BLOCKS["integrator_ota"](path)
+
+
+# ---------------------------------------------------------------- comparator plan
+
+def test_comparator_pairs_and_vref_wells_in_rings_of_their_own():
+    _, groups = groups_of("comparator", PLANS)
+    units = lambda g: [u for row in g.rows for u in row if not u.dummy]
+    for drains, reference in ((("xu", "yu"), "th"), (("xd", "yd"), "tl")):
+        (pair,) = [g for g in groups if any(u.gate == reference and u.right in drains for u in units(g))]
+        assert {u.right for u in units(pair)} == set(drains)
+        assert len(units(pair)) == 4 and {u.gate for u in units(pair)} == {"VIN", reference}
+    (vref,) = [g for g in groups if g.ring_net == "VREF"]
+    assert vref.kind == "pfet" and sorted(({u.left, u.right} - {"VREF"}).pop() for u in units(vref)) == ["jd", "ju", "kd", "ku"]
+    assert all(u.bulk != "VREF" for g in groups if g is not vref for u in units(g))
+
+
+def test_nearest_first_brings_heavy_nets_to_the_face():
+    units = [lo.Unit("a", "nfet", 0.42, 0.5, "AVSS", "slow", "AVSS", "AVSS"),
+             lo.Unit("b", "nfet", 0.42, 4.0, "AVSS", "slow", "AVSS", "AVSS"),
+             lo.Unit("c", "nfet", 0.42, 0.5, "AVSS", "fast", "hot", "AVSS")]
+    row = nearest_first(units, {"fast": 3, "hot": 3, "slow": 1})
+    assert row[0].name == "c" and row[0].left == "hot"  # first, and turned: its drain nearest the face
+    assert sorted((u.name, u.gate, tuple(sorted((u.left, u.right)))) for u in row) == \
+        sorted((u.name, u.gate, tuple(sorted((u.left, u.right)))) for u in units)

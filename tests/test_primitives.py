@@ -1,7 +1,11 @@
-"""Primitives: common-centroid pair, cascoded mirror with dummies, closed guard rings."""
+# ------------------------------------------------------------------------------------------------
+# test_primitives.py: pair, mirror, rings, MIM array and column placement
+# ------------------------------------------------------------------------------------------------
+import klayout.db as db
 import pytest
 
-from blueprint_cells import netlist
+from blueprint_cells import layout as lo
+from blueprint_cells import netlist, placement, tech
 from blueprint_cells.primitives import cc_pair, guard_ring, mim_array, mirror
 
 from helpers import label_on_metal, labels, region, ring_holes
@@ -135,3 +139,71 @@ def test_mim_assignment_is_centred_and_point_symmetric():
 def test_mim_array_refuses_bad_parameters(no_magic, kw):
     with pytest.raises(ValueError):
         mim_array.mim_array(**({"w": 4.0} | kw))
+
+
+def test_cc_pair_dummies_tied_to_a_chosen_net():
+    rows = cc_pair.pair_rows("x", "nfet", 1.0, 1.0, 2, "A", "B", "DA", "DB", "S", "VSS", tie="VSS")
+    dummies = [u for row in rows for u in row if u.dummy]
+    assert len(dummies) == 4 and all({u.left, u.gate, u.right} == {"VSS"} for u in dummies)
+    rows = cc_pair.pair_rows("x", "nfet", 1.0, 1.0, 2, "A", "B", "DA", "DB", "S", "VSS")
+    assert all({u.left, u.gate, u.right} == {"S"} for row in rows for u in row if u.dummy)
+
+
+# ---------------------------------------------------------------- columns of groups
+
+def pair_group(name, kind, bulk):
+    return lo.Group(name, kind, cc_pair.pair_rows(f"x{name}", kind, 1.0, 1.0, 2, "A", "B", "DA", "DB", "S", bulk), bulk)
+
+
+def connected_nets(built):
+    """{port: extracted net} of the cell's metal, and the extractor with its met2 layer."""
+    layout, cell = built.layout, built.cell
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
+    made = {n: l2n.make_layer(layout.layer(*tech.LAYERS[n]), n) for n in names}
+    for n in ("li", "met1", "met2", "met3"):
+        l2n.connect(made[n])
+    for a, b in zip(names, names[1:]):
+        l2n.connect(made[a], made[b])
+    l2n.extract_netlist()
+    found = {}
+    for shape in cell.shapes(layout.layer(*tech.LAYERS["met1_label"])).each():
+        point = db.DPoint(shape.text.trans.disp.x / 1000, shape.text.trans.disp.y / 1000)
+        found[shape.text.string] = l2n.probe_net(made["met1"], point).cluster_id
+    return found, l2n, made["met2"]
+
+
+def test_columns_join_each_net_across_channels_and_columns():
+    left, middle, right = pair_group("l", "nfet", "VSS"), pair_group("m", "pfet", "VDD"), pair_group("r", "nfet", "VSS")
+    ports = ["A", "B", "DA", "DB", "S", "VSS", "VDD"]
+    built = placement.columns("dut", [[(left, "right")], [(middle, "left")], [(right, "left")]], ports)
+    assert set(labels(built.cell)) == set(ports) and all(label_on_metal(built.cell, p) for p in ports)
+    assert not region(built.cell, "met3").is_empty()  # bridges across the channel and over the middle column
+    found, l2n, met2 = connected_nets(built)
+    assert len(set(found.values())) == len(ports)  # no two ports shorted
+    for inst in built.cell.each_inst():
+        group = {g.name: g for g in (left, middle, right)}[inst.cell.name.split("__")[1]]
+        for t in group.tracks:
+            point = inst.trans * db.Point(t.x0, t.y)
+            net = l2n.probe_net(met2, db.DPoint(point.x / 1000, point.y / 1000))
+            assert net is not None and net.cluster_id == found[t.net], f"{group.name}: track of {t.net} not joined"
+    mirrored = {inst.cell.name: inst.trans.is_mirror() for inst in built.cell.each_inst()}
+    assert mirrored == {"dut__l": True, "dut__m": False, "dut__r": False}
+
+
+def test_columns_keep_spaces_and_share_slots():
+    spans = {"a": (0, 1000), "b": (2000, 3000), "c": (500, 2500)}
+    slots, count = placement.plan_slots(spans, ())
+    assert count == 2 and slots["a"] == slots["b"] != slots["c"]
+    assert placement.free_height((0, 0), 0, 10000, [(-500, 1000), (1500, 3000)]) == 1000
+    assert placement.free_height((0, 0), 0, 10000, [(-500, 20000)]) is None
+
+
+@pytest.mark.parametrize("case", ["none", "empty", "space only", "not a pair", "side", "twice", "space"])
+def test_columns_refuse_malformed_placement(no_magic, case):
+    group = pair_group("g", "nfet", "VSS")
+    placements = {"none": [], "empty": [[]], "space only": [[2.5]], "not a pair": [[group]],
+                  "side": [[(group, "up")]], "twice": [[(group, "left")], [(group, "right")]],
+                  "space": [[-1.0, (group, "left")]]}
+    with pytest.raises(lo.LayoutError):
+        placement.columns("dut", placements[case], ["A"])

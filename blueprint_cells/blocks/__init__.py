@@ -1,11 +1,10 @@
-"""The channel's blocks drawn from their schematics (architecture, section 2): name -> drawing function.
-
-A block's plan places its own devices in groups; instances of other blocks bring their groups along,
-renamed; all are drawn flat in one cell with one routing channel.
-"""
+# ------------------------------------------------------------------------------------------------
+# blocks/__init__.py: the channel's blocks drawn from their schematics
+# ------------------------------------------------------------------------------------------------
 from functools import partial
 
 from .. import layout as lo
+from .. import placement
 from . import bias, cap_bank, comparator, integrator, integrator_ota, sampler
 from .common import groups_of, header
 
@@ -15,9 +14,13 @@ PLANS = {name: module.plan for name, module in MODULES.items()}
 
 
 def build(name, schematic=None):
-    """The block's layout and the netlist of what was drawn."""
+    """The block's layout and the netlist of what was drawn: one column of groups, or the columns
+    that the block's arrange gives."""
     sch, groups = groups_of(name, PLANS, schematic)
-    return lo.stack(name, groups, sch.ports, header(sch, MODULES[name].WHAT))
+    module = MODULES[name]
+    if hasattr(module, "arrange"):
+        return placement.columns(name, module.arrange(groups), sch.ports, header(sch, module.WHAT), short=module.SHORT)
+    return lo.stack(name, groups, sch.ports, header(sch, module.WHAT))
 
 
 BLOCKS = {name: partial(build, name) for name in MODULES}

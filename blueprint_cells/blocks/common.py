@@ -1,6 +1,6 @@
-"""Blocks from their schematics: device sizes and nets are read from cells/NAME.spice and placed by
-the primitives (architecture, sections 2 and 6), so layout and schematic never drift apart.
-"""
+# ------------------------------------------------------------------------------------------------
+# common.py: groups of a block read from its schematic
+# ------------------------------------------------------------------------------------------------
 from pathlib import Path
 
 from .. import layout as lo
@@ -121,14 +121,14 @@ def mirror_of(sch, prefix, pairs):
                               first["g"], first_c["g"], first["s"], first["b"], inner=inner)
 
 
-def pair_of(sch, prefix, a, b):
-    """Rows of a common-centroid pair from its two devices."""
+def pair_of(sch, prefix, a, b, tie=None):
+    """Rows of a common-centroid pair from its two devices; dummies tied to tie, by default the source."""
     da, db_ = sch.take(a), sch.take(b)
     for key in ("kind", "w", "l", "m", "s", "b"):
         if da[key] != db_[key]:
             raise lo.LayoutError(f"{sch.name}: {a} and {b} differ in {key}")
     return cc_pair.pair_rows(prefix, da["kind"], da["w"], da["l"], da["m"], da["g"], db_["g"], da["d"], db_["d"],
-                             da["s"], da["b"])
+                             da["s"], da["b"], tie=tie)
 
 
 def row_of(sch, prefix, names, dummies=True):
@@ -147,6 +147,51 @@ def row_of(sch, prefix, names, dummies=True):
         units = [lo.Unit(f"{prefix}_dummyl", first.kind, first.w, first.l, bulk, bulk, bulk, bulk, dummy=True)] + units + \
                 [lo.Unit(f"{prefix}_dummyr", last.kind, last.w, last.l, bulk, bulk, bulk, bulk, dummy=True)]
     return units
+
+
+def nearest_first(units, weights):
+    """The units of a row reordered, and turned source for drain where that helps, so that the
+    weighted reach of the nets from the row's facing end is least; weights maps nets to weights.
+
+    Only for rows whose order carries no matching, as a row of logic. A unit's length is estimated
+    from its diffusion (l + 0.58 um, as the generators draw), not read from Magic.
+    """
+    from dataclasses import replace
+    from itertools import permutations
+    def cost(row):
+        reach, x = {}, 0.0
+        for u in row:
+            length = u.l + 0.58
+            for net, at in ((u.left, x), (u.gate, x + length / 2), (u.right, x + length)):
+                reach[net] = max(reach.get(net, 0.0), at)
+            x += length + tech.DEVICE_GAP
+        return sum(weights.get(net, 0) * at for net, at in reach.items())
+    def turned(row):
+        """Each unit turned where that lowers the cost, until none does."""
+        row, best = list(row), cost(row)
+        again = True
+        while again:
+            again = False
+            for i, u in enumerate(row):
+                trial = row[:i] + [replace(u, left=u.right, right=u.left)] + row[i + 1:]
+                if cost(trial) < best - 1e-9:
+                    row, best, again = trial, cost(trial), True
+        return row
+    if len(units) <= 6:
+        return min((turned(order) for order in permutations(units)), key=cost)
+    # Longer rows: moves of one unit to another place, from the given order.
+    row = turned(units)
+    again = True
+    while again:
+        again = False
+        for i in range(len(row)):
+            for j in range(len(row)):
+                trial = list(row)
+                trial.insert(j, trial.pop(i))
+                trial = turned(trial)
+                if cost(trial) < cost(row) - 1e-9:
+                    row, again = trial, True
+    return row
 
 
 def header(sch, what):

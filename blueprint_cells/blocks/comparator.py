@@ -1,19 +1,115 @@
-"""Layout plan of comparator, the hysteretic comparator with programmable delta (architecture, section 2).
-
-The input pair common-centroid in a ring of its own; the rest (current-starved inverters, delta
-selection, bias mirrors) one group per transistor kind, MIM units (if the schematic has any) in an
-array with a dummy ring. Sizes and nets come from the schematic.
-"""
+# ------------------------------------------------------------------------------------------------
+# comparator.py: layout plan of the hysteretic comparator
+# ------------------------------------------------------------------------------------------------
 from .. import layout as lo
-from .common import kind_groups, mim_of, pair_of
+from .common import mim_of, nearest_first, pair_of, row_of
 
 WHAT = "hysteretic comparator with programmable delta"
 
+# Fast and high-impedance nodes: their spines stand nearest the groups.
+SHORT = ("d", "db", "xu", "xd", "yu", "yd", "tu", "td", "zu", "zd",
+         "sb", "rb", "q", "qb", "pu", "pd", "dl", "dn", "vcl")
+
+# Nets whose wire length does not matter when a row is ordered.
+QUIET = ("AVDD", "AVSS", "VREF", "VBNC", "VBPC")
+
+
+# ---------------------------------------------------------------- groups
+
+def logic(sch, prefix, names):
+    """A row of plain units ordered so the fast nets reach the channel soonest."""
+    units = row_of(sch, prefix, names, dummies=False)
+    nets = {n for u in units for n in (u.left, u.gate, u.right)}
+    return nearest_first(units, {n: 3 if n in SHORT else 0 if n in QUIET else 1 for n in nets})
+
+
+def group(name, rows):
+    """A group ringed on the bulk of its first unit."""
+    return lo.Group(name, rows[0][0].kind, rows, rows[0][0].bulk)
+
 
 def plan(sch):
-    pair = pair_of(sch, "xpair", "xin_p", "xin_n")
-    groups = [lo.Group("pair", pair[0][0].kind, pair, pair[0][0].bulk)]
-    mims = sch.left("mim")
-    if mims:
-        groups.append(lo.Group("mim", "mim", mim_of(sch, "xm", mims, "AVSS"), "AVSS"))
-    return groups + kind_groups(sch, "")
+    # Kick drivers' pfets, in a well of their own at VREF
+    groups = [group("kick_p", [logic(sch, "xkp", ["xkicku_p", "xkickd_p", "xkickju_p", "xkickjd_p"])])]
+
+    # Detectors: input pair, tail, mirror load with its clamp
+    for side in ("up", "dn"):
+        groups += [
+            group(f"pair_{side}", pair_of(sch, f"xp{side}", f"x{side}_in", f"x{side}_ref", tie="AVSS")),
+            group(f"{side}_tail", [logic(sch, f"x{side}t", [f"x{side}_tail"])]),
+            group(f"{side}_load", [logic(sch, f"x{side}l", [f"x{side}_mirror", f"x{side}_load"]),
+                                   logic(sch, f"x{side}c", [f"x{side}_clamp"])]),
+        ]
+
+    # Gain stages with the halves of the set and reset gates that they drive
+    groups += [
+        group("ugain_p", [logic(sch, "xugp", ["xup_gain", "xset_pa"])]),
+        group("ugain_n", [logic(sch, "xugn", ["xset_na", "xup_sink"])]),
+        group("dgain_p", [logic(sch, "xdgp", ["xdn_gain", "xreset_pa"])]),
+        group("dgain_n", [logic(sch, "xdgn", ["xreset_na", "xdn_sink"])]),
+    ]
+
+    # Every device gated by d or db, with the stages that drive d and db
+    groups += [
+        group("hub_p", [logic(sch, "xhp", ["xinvd_p", "xsharp_p", "xup_enable", "xreset_pb", "xset_pb", "xdn_enable",
+                                           "xselu_pa", "xseld_pa", "xselju_pa", "xseljd_pa"])]),
+        group("hub_n", [logic(sch, "xhn", ["xinvd_n", "xsharp_n", "xreset_nb", "xset_nb",
+                                           "xselu_na", "xseld_na", "xselju_na", "xseljd_na"])]),
+    ]
+
+    # Latch and output over the slow stage of the delay and the threshold refresh
+    groups += [
+        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xout_n"]),
+                          logic(sch, "xdln", ["xslow_n", "xdelay_n", "xrefresh_up_n", "xrefresh_dn_n", "xdelay_sn"])]),
+        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xout_p"]),
+                          logic(sch, "xdlp", ["xslow_p", "xdelay_p", "xrefresh_up_p", "xrefresh_dn_p", "xdelay_sp"])]),
+    ]
+
+    # Clamp gate, delta selects and kick drivers' nfets
+    groups += [
+        group("cg_n", [logic(sch, "xcgn", ["xcg_sink"])]),
+        group("cg_p", [logic(sch, "xcgp", ["xcg_clamp", "xcg_gain"])]),
+        group("sel_n", [logic(sch, "xsn0", ["xselu_nb", "xseld_nb", "xselju_nb", "xseljd_nb", "xinv0_n", "xinv1_n"]),
+                        logic(sch, "xsn1", ["xkicku_n", "xkickd_n", "xkickju_n", "xkickjd_n"])]),
+        group("sel_p", [logic(sch, "xsp", ["xselu_pb", "xseld_pb", "xselju_pb", "xseljd_pb", "xinv0_p", "xinv1_p"])]),
+    ]
+
+    # Threshold capacitors: the 6 um arrays, and each 2 um unit in a dummy ring of its own
+    groups += [
+        lo.Group("mim_up", "mim", mim_of(sch, "xmu", ["xcap_up_hold", "xcap_up_kick"], "AVSS", cols=4), "AVSS"),
+        lo.Group("mim_dn", "mim", mim_of(sch, "xmd", ["xcap_dn_hold", "xcap_dn_kick"], "AVSS", cols=4), "AVSS"),
+        lo.Group("ten_up", "mim", mim_of(sch, "xtu", ["xcap_up_ten"], "AVSS", cols=1), "AVSS"),
+        lo.Group("ten_dn", "mim", mim_of(sch, "xtd", ["xcap_dn_ten"], "AVSS", cols=1), "AVSS"),
+    ]
+    return groups
+
+
+# ---------------------------------------------------------------- placement
+
+# Columns left to right, each bottom to top: group, the side its tracks leave on, space below (um).
+# The n and p halves of the core face one channel at matching heights. The 20 um below the lower
+# detector's load lifts it level with its gain stage at the top of the core.
+COLUMNS = [
+    [("mim_up",  "right",  0.0), ("kick_p",  "left",   0.0)],
+    [("sel_n",   "right",  0.0), ("ten_up",  "right",  0.0)],
+    [("sel_p",   "left",   0.0), ("up_tail", "right",  0.0), ("pair_up", "right",  0.0), ("up_load", "right",  2.5),
+     ("cg_n",    "right",  0.0), ("cg_p",    "right",  2.5)],
+    [("ugain_n", "right",  0.0), ("hub_n",   "right",  0.0), ("latch_n", "right",  0.0), ("dgain_n", "left",   0.0)],
+    [("ugain_p", "left",   0.0), ("hub_p",   "left",   0.0), ("latch_p", "left",   0.0), ("dgain_p", "left",   0.0)],
+    [("ten_dn",  "right",  0.0), ("dn_load", "left",  20.0), ("pair_dn", "left",   0.0), ("dn_tail", "left",   0.0)],
+    [("mim_dn",  "left",   0.0)],
+]
+
+
+def arrange(groups):
+    """The placement of the plan's groups for placement.columns."""
+    by_name = {g.name: g for g in groups}
+    placed = []
+    for column in COLUMNS:
+        entries = []
+        for name, side, space in column:
+            if space:
+                entries.append(space)
+            entries.append((by_name[name], side))
+        placed.append(entries)
+    return placed
