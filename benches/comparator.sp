@@ -3,16 +3,16 @@
 * anywhere): the slow triangle, then one probe ramp per slope and sense; a search at s1 = I_ref/C; one at
 * s2 = (I_ref + 100 nA)/C. Waveforms and a manifest go to the run folder; the post script prints the figures.
 .include conditions.sp
-* gmin: the comparator's threshold node has no DC path; the default gmin would discharge it. chgtol: a latch
-* node of a few fF holds under the default 10 fC, so a Newton jump of the sampler's latch passed the step
-* control and D flipped away from any edge (seen at tt); 0.1 fC rejects it.
-.options reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15 chgtol=1e-16
+* gmin: the threshold nodes float between refreshes, and the default gmin would discharge them.
+* chgtol and trtol: a latch node of a few fF flipped in one Newton step with the default step control (seen
+* at tt on the set-reset latch and on the sampler), so every step is held to a tight charge error.
+.options reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15 chgtol=1e-16 trtol=1
 
 * Loop slopes at the steepest corner: highest I_ref into the bank's low-corner C (conditions).
 .param slope1 = {iref_max/c_int_low}
 .param slope2 = {(iref_max + iin_max)/c_int_low}
-* Static slope 1 mV/us: 1 mV of lag per us of comparator delay.
-.param slope0 = 1e3
+* Static slope 2 mV/us: under 0.5 mV of lag at the longest delay measured (printed as static_lag_mv).
+.param slope0 = 2e3
 .param a0 = 0.2
 * Settling sweep: VIN to 0.3 V below AVDD, then to 0.3 V, then back to VREF; done at t_set.
 .param v_edge = 0.3
@@ -36,7 +36,7 @@
 * Search: n_search ramps a sense and slope; the edge steps by res_step/slope against OUT's crossing,
 * from n_lo steps before it. res_step is the resolution in U (1.5 mV).
 .param res_step = 1.5m
-.param n_search = 6
+.param n_search = 4
 .param n_lo = 2
 
 .csparam vref_c = {vref}
@@ -160,10 +160,10 @@ foreach k 1 2
   end
   let dt = res_c/sl
   let x0 = -nlo_c*dt
-  * Amplitude: past both probe crossings by 60 mV; the ramp time tr = j t_clk - 150 ns.
-  let need = 0.06 + abs(ur)
+  * Amplitude: past both probe crossings by 20 mV; the ramp time tr = j t_clk - 150 ns.
+  let need = 0.02 + abs(ur)
   if abs(uf) > abs(ur)
-    let need = 0.06 + abs(uf)
+    let need = 0.02 + abs(uf)
   end
   let j = ceil((2*need/sl + 150n)/tclk_c)
   let tr = j*tclk_c - 150n

@@ -9,39 +9,42 @@
 xup_in        xu   VIN   tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xup_ref       yu   th    tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xup_tail      tu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
-xup_load      yu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
-xup_mirror    xu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
+xup_load      yu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xup_mirror    xu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xup_clamp     tu   vcl   xu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xup_enable    pu   d     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 m=1
-xup_gain      zu   xu    pu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
-xup_sink      zu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   m=1
+xup_gain      zu   xu    pu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5 m=2
+xup_sink      zu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=2
 
 * ---------------------------------------------------------------- lower detector, tl against VIN
 xdn_in        xd   tl    td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xdn_ref       yd   VIN   td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xdn_tail      td   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
-xdn_load      yd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
-xdn_mirror    xd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=2   m=1
+xdn_load      yd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xdn_mirror    xd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xdn_clamp     td   vcl   xd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xdn_enable    pd   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 m=1
-xdn_gain      zd   xd    pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
-xdn_sink      zd   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   m=1
+xdn_gain      zd   xd    pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5 m=2
+xdn_sink      zd   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=2
 
 * ---------------------------------------------------------------- clamp gate
 * A replica of the gain stage at its trip over a replica of the clamp at a tenth of its
 * width ratio: the clamps carry about 1 nA when their node reaches the trip.
-xcg_gain      rs   rs    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 m=1
-xcg_clamp     vcl  vcl   rs  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=1   m=1
+xcg_gain      rs   rs    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5 m=1
+xcg_clamp     vcl  vcl   rs  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=10
 xcg_sink      vcl  VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=1
 
 * ---------------------------------------------------------------- set-reset latch
 * Each detector is heard only while d says its threshold is the live one, so a detector that
-* is still settling after a flip can't flip the latch back.
-xset_pa       sb   zu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+* is still settling after a flip can't flip the latch back. The gates that take zu and zd pull up
+* through 25 nA sources: z lingers near mid-supply on a slow ramp, and a plain gate drew 25 uA there.
+xset_ps       ss   VBPC  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   m=1
+xset_pa       sb   zu    ss  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xset_pb       sb   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xset_na       sb   zu    sn  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xset_nb       sn   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xreset_pa     rb   zd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xreset_ps     rs2  VBPC  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   m=1
+xreset_pa     rb   zd    rs2 AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xreset_pb     rb   d     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xreset_na     rb   zd    rn  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xreset_nb     rn   d     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
@@ -60,16 +63,24 @@ xout_n        OUT  qb    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold refresh
 xrefresh_up_n th   q     VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
-xrefresh_up_p th   qb    VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_up_p th   qb    VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
 xrefresh_dn_n tl   qb    VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
-xrefresh_dn_p tl   q     VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_dn_p tl   q     VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+
+* ---------------------------------------------------------------- threshold limits
+* The live threshold node floats. These diodes to VREF keep it within a threshold voltage of VREF,
+* so a node left anywhere at power-up (0.25 V at ff, 3.6 V, 125 C after extraction) stays reachable.
+xlimit_up_n   th   VREF  VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_up_p   th   VREF  VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_dn_n   tl   VREF  VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_dn_p   tl   VREF  VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 
 * ---------------------------------------------------------------- delay from q to d
-* The starved stage slews dl; the long devices of dn keep the crowbar small while dl passes.
-xdelay_sp     ds   VBPC  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   m=1
+* The starved stage slews dl; the long devices of dn keep the crowbar under 1 uA while dl passes.
+xdelay_sp     ds   VBPC  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   m=1
 xdelay_p      dl   qb    ds  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xdelay_n      dl   qb    dt  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xdelay_sn     dt   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4   m=1
+xdelay_sn     dt   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   m=1
 xslow_p       dn   dl    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   m=1
 xslow_n       dn   dl    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   m=1
 xsharp_p      d    dn    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1

@@ -43,9 +43,9 @@ def plan(sch):
 
     # Gain stages with the halves of the set and reset gates that they drive
     groups += [
-        group("ugain_p", [logic(sch, "xugp", ["xup_gain", "xset_pa"])]),
+        group("ugain_p", [logic(sch, "xugp", ["xup_gain", "xset_pa", "xset_ps"])]),
         group("ugain_n", [logic(sch, "xugn", ["xset_na", "xup_sink"])]),
-        group("dgain_p", [logic(sch, "xdgp", ["xdn_gain", "xreset_pa"])]),
+        group("dgain_p", [logic(sch, "xdgp", ["xdn_gain", "xreset_pa", "xreset_ps"])]),
         group("dgain_n", [logic(sch, "xdgn", ["xreset_na", "xdn_sink"])]),
     ]
 
@@ -69,6 +69,8 @@ def plan(sch):
     groups += [
         group("cg_n", [logic(sch, "xcgn", ["xcg_sink"])]),
         group("cg_p", [logic(sch, "xcgp", ["xcg_clamp", "xcg_gain"])]),
+        group("limit_n", [logic(sch, "xlmn", ["xlimit_up_n", "xlimit_dn_n"])]),
+        group("limit_p", [logic(sch, "xlmp", ["xlimit_up_p", "xlimit_dn_p"])]),
         group("sel_n", [logic(sch, "xsn0", ["xselu_nb", "xseld_nb", "xselju_nb", "xseljd_nb", "xinv0_n", "xinv1_n"]),
                         logic(sch, "xsn1", ["xkicku_n", "xkickd_n", "xkickju_n", "xkickjd_n"])]),
         group("sel_p", [logic(sch, "xsp", ["xselu_pb", "xseld_pb", "xselju_pb", "xseljd_pb", "xinv0_p", "xinv1_p"])]),
@@ -93,7 +95,7 @@ COLUMNS = [
     [("mim_up",  "right",  0.0), ("kick_p",  "left",   0.0)],
     [("sel_n",   "right",  0.0), ("ten_up",  "right",  0.0)],
     [("sel_p",   "left",   0.0), ("up_tail", "right",  0.0), ("pair_up", "right",  0.0), ("up_load", "right",  2.5),
-     ("cg_n",    "right",  0.0), ("cg_p",    "right",  2.5)],
+     ("cg_n",    "right",  0.0), ("cg_p",    "right",  2.5), ("limit_n", "right",  0.0), ("limit_p", "right",  2.5)],
     [("ugain_n", "right",  0.0), ("hub_n",   "right",  0.0), ("latch_n", "right",  0.0), ("dgain_n", "left",   0.0)],
     [("ugain_p", "left",   0.0), ("hub_p",   "left",   0.0), ("latch_p", "left",   0.0), ("dgain_p", "left",   0.0)],
     [("ten_dn",  "right",  0.0), ("dn_load", "left",  20.0), ("pair_dn", "left",   0.0), ("dn_tail", "left",   0.0)],
