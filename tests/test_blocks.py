@@ -9,7 +9,7 @@ import pytest
 from blueprint_cells import layout as lo
 from blueprint_cells import netlist
 from blueprint_cells.blocks import BLOCKS, PLANS
-from blueprint_cells.blocks.common import Schematic, groups_of, nearest_first
+from blueprint_cells.blocks.common import Schematic, folded, groups_of, nearest_first, turned
 
 from helpers import label_on_metal, labels, region, ring_holes
 
@@ -80,9 +80,10 @@ def test_ota_without_a_named_role_refused(tmp_path):
 def test_comparator_pairs_and_vref_wells_in_rings_of_their_own():
     _, groups = groups_of("comparator", PLANS)
     units = lambda g: [u for row in g.rows for u in row if not u.dummy]
-    for drains, reference in ((("xu", "yu"), "th"), (("xd", "yd"), "tl")):
-        (pair,) = [g for g in groups if any(u.gate == reference and u.right in drains for u in units(g))]
-        assert {u.right for u in units(pair)} == set(drains)
+    # A pair may be turned, its drains on the left strips.
+    for drains, tail, reference in ((("xu", "yu"), "tu", "th"), (("xd", "yd"), "td", "tl")):
+        (pair,) = [g for g in groups if any(u.gate == reference and {u.left, u.right} & set(drains) for u in units(g))]
+        assert all({u.left, u.right} - {tail} <= set(drains) for u in units(pair))
         assert len(units(pair)) == 4 and {u.gate for u in units(pair)} == {"VIN", reference}
     (vref,) = [g for g in groups if g.ring_net == "VREF"]
     assert vref.kind == "pfet" and sorted(({u.left, u.right} - {"VREF"}).pop() for u in units(vref)) == ["jd", "ju", "kd", "ku"]
@@ -97,3 +98,18 @@ def test_nearest_first_brings_heavy_nets_to_the_face():
     assert row[0].name == "c" and row[0].left == "hot"  # first, and turned: its drain nearest the face
     assert sorted((u.name, u.gate, tuple(sorted((u.left, u.right)))) for u in row) == \
         sorted((u.name, u.gate, tuple(sorted((u.left, u.right)))) for u in units)
+
+
+def test_folded_rows_keep_order_and_share_length():
+    units = [lo.Unit(f"u{k}", "pfet", 0.42, 8.0, "A", "G", "B", "VDD") for k in range(10)]
+    rows = folded(units, 3)
+    assert [u for row in rows for u in row] == units
+    assert len(rows) == 3 and max(map(len, rows)) - min(map(len, rows)) <= 1
+    with pytest.raises(lo.LayoutError):
+        folded(units, 11)
+
+
+def test_turned_rows_swap_every_unit_alike():
+    rows = [[lo.Unit("a", "nfet", 1.0, 2.0, "S", "G", "D", "VSS")], [lo.Unit("b", "nfet", 1.0, 2.0, "S", "H", "E", "VSS")]]
+    assert [(u.left, u.gate, u.right) for row in turned(rows) for u in row] == [("D", "G", "S"), ("E", "H", "S")]
+    assert rows[0][0].left == "S"  # the given rows untouched
