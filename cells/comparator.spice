@@ -60,12 +60,16 @@ xqb_nb        qbn  q     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 * ---------------------------------------------------------------- output
 xout_p        OUT  qb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xout_n        OUT  qb    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xoutb_p       qr   OUT   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xoutb_n       qr   OUT   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold refresh
-xrefresh_up_n th   q     VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
-xrefresh_up_p th   qb    VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
-xrefresh_dn_n tl   qb    VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
-xrefresh_dn_p tl   q     VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+* Driven from OUT and qr, one and two gates after the latch: q and qb finish their swing while the
+* refresh is still closed, so what they couple into th and tl goes to VREF.
+xrefresh_up_n th   OUT   VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_up_p th   qr    VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+xrefresh_dn_n tl   qr    VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_dn_p tl   OUT   VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold limits
 * The live threshold node floats. These diodes to VREF keep it within a threshold voltage of VREF,

@@ -63,9 +63,9 @@ def plan(sch):
 
     # Latch, output and threshold refresh; the delay stage in a pair of groups of its own
     groups += [
-        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xout_n"]),
+        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xout_n", "xoutb_n"]),
                           logic(sch, "xrn", ["xrefresh_up_n", "xrefresh_dn_n"])]),
-        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xout_p"]),
+        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xout_p", "xoutb_p"]),
                           logic(sch, "xrp", ["xrefresh_up_p", "xrefresh_dn_p"])]),
         group("delay_n", [logic(sch, "xdln", ["xslow_n", "xdelay_n", "xdelay_sn"], ("dl",))]),
         group("delay_p", [logic(sch, "xdlp", ["xslow_p", "xdelay_p", "xdelay_sp"], ("dl",))]),
