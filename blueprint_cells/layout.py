@@ -44,13 +44,18 @@ class Track:
 
 @dataclass
 class Group:
-    """Rows of units of one kind in one ring; ring_net is the well or substrate net the ring ties."""
+    """Rows of units of one kind in one ring; ring_net is the well or substrate net the ring ties.
+
+    A row's tracks follow its units' order, except that nets named in order come first, bottom up,
+    in the order given (a quiet net between two gates keeps them apart).
+    """
     name: str
     kind: str
     rows: list
     ring_net: str
     tracks: list = field(default_factory=list)
     box: db.Box = None
+    order: tuple = ()
 
 
 # ---------------------------------------------------------------- drawing helpers
@@ -131,6 +136,12 @@ def check_group(group):
             magic.check_params(unit.kind, unit.w, unit.l)
 
 
+def ordered(nets, order):
+    """Nets named in order first, as order gives them, then the rest as they came."""
+    nets = list(nets)
+    return [n for n in order if n in nets] + [n for n in nets if n not in order]
+
+
 def draw_group(cell, group, x0, y0):
     """Draw group with its ring's outer lower-left corner at x0, y0 (dbu); fills group.tracks and group.box."""
     check_group(group)
@@ -142,8 +153,8 @@ def draw_group(cell, group, x0, y0):
     tracks, right_edge, units = [], inner_x, []
     for row in group.rows:
         cells = [magic.load_device(layout, u.kind, u.w, u.l) for u in row]
-        sd_nets = list(dict.fromkeys(n for u in row for n in (u.left, u.right)))
-        gate_nets = list(dict.fromkeys(u.gate for u in row))
+        sd_nets = ordered(dict.fromkeys(n for u in row for n in (u.left, u.right)), group.order)
+        gate_nets = ordered(dict.fromkeys(u.gate for u in row), group.order)
         sd_y = {net: y + pitch // 2 + i * pitch for i, net in enumerate(sd_nets)}
         y += len(sd_nets) * pitch + row_gap
         # Units left to right, diffusions DEVICE_GAP apart, outlines' bottoms on one line.

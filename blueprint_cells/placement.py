@@ -63,21 +63,36 @@ def free_height(want, low, high, blocked):
     return None if best is None else best[1]
 
 
-def plan_slots(spans, first):
-    """Spine slot of each net on one side, counted from the groups: nets of first, then the shortest
-    spans, take the nearest slot whose spines they clear by SLOT_GAP."""
+def fits(taken, slot, net, low, high, apart=(), shields=()):
+    """Whether a spine of net over low..high may take slot: it clears the slot's spines by SLOT_GAP,
+    and a net of apart has no neighbour in the slots beside it but a shield, and is no such neighbour."""
     gap = dbu(SLOT_GAP)
+    near = lambda bottom, top: not (low > top + gap or high < bottom - gap)
+    if slot < len(taken) and any(near(bottom, top) for bottom, top, _ in taken[slot]):
+        return False
+    if net in shields:
+        return True
+    for side in (slot - 1, slot + 1):
+        if 0 <= side < len(taken):
+            for bottom, top, other in taken[side]:
+                if near(bottom, top) and other not in shields and (net in apart or other in apart):
+                    return False
+    return True
+
+
+def plan_slots(spans, first, apart=(), shields=()):
+    """Spine slot of each net on one side, counted from the groups: nets of first, then the shortest
+    spans, take the nearest slot that fits. Returns (slots, slot count)."""
     rank = {net: k for k, net in enumerate(first)}
     slots, taken = {}, []
     for net in sorted(spans, key=lambda n: (rank.get(n, len(rank)), spans[n][1] - spans[n][0])):
         low, high = spans[net]
-        for slot, held in enumerate(taken):
-            if all(low > top + gap or high < bottom - gap for bottom, top in held):
-                break
-        else:
-            slot, held = len(taken), []
-            taken.append(held)
-        held.append((low, high))
+        slot = 0
+        while not fits(taken, slot, net, low, high, apart, shields):
+            slot += 1
+        while len(taken) <= slot:
+            taken.append([])
+        taken[slot].append((low, high, net))
         slots[net] = slot
     return slots, len(taken)
 
@@ -105,11 +120,10 @@ def plan_shared(from_left, from_right, first):
         split.append(worst)
 
 
-def plan_left_slots(spans, after, first):
+def plan_left_slots(spans, after, first, apart=(), shields=()):
     """Slots from the left face of the nets entering from the left, shared ones included: each takes
-    the nearest slot right of every net it must follow whose spines it clears by SLOT_GAP, the nets of
-    first before the rest. Returns (slots, slot count)."""
-    gap = dbu(SLOT_GAP)
+    the nearest slot that fits right of every net it must follow, the nets of first before the rest.
+    Returns (slots, slot count)."""
     rank = {net: k for k, net in enumerate(first)}
     waiting = {net: {a for a in after if net in after[a]} for net in spans}
     slots, taken = {}, []
@@ -118,11 +132,11 @@ def plan_left_slots(spans, after, first):
         net = min(ready, key=lambda n: (rank.get(n, len(rank)), spans[n][1] - spans[n][0]))
         low, high = spans[net]
         slot = max((slots[a] + 1 for a in after if net in after[a]), default=0)
-        while slot < len(taken) and not all(low > top + gap or high < bottom - gap for bottom, top in taken[slot]):
+        while not fits(taken, slot, net, low, high, apart, shields):
             slot += 1
-        if slot == len(taken):
+        while len(taken) <= slot:
             taken.append([])
-        taken[slot].append((low, high))
+        taken[slot].append((low, high, net))
         slots[net] = slot
         del waiting[net]
         for before in waiting.values():
@@ -189,7 +203,7 @@ def plan_bridges(name, links, heights, mims, span):
 
 # ---------------------------------------------------------------- columns
 
-def columns(name, placement, ports, header=(), dummies=False, short=()):
+def columns(name, placement, ports, header=(), dummies=False, short=(), apart=(), shields=()):
     """Draw columns of groups side by side in one new cell; returns lo.Built as lo.stack does.
 
     placement lists columns left to right, each a list of (group, side) pairs bottom to top, and of
@@ -197,7 +211,8 @@ def columns(name, placement, ports, header=(), dummies=False, short=()):
     the channel there; a group facing right is drawn mirrored. A net entering a channel from both
     sides takes one spine there where the tracks allow, else a spine on each side. Spines of one side
     share slots where their heights allow, the nets of short nearest the groups, and spines of a net
-    in several channels are bridged on met3. A net wired by one track alone takes no spine.
+    in several channels are bridged on met3. A net wired by one track alone takes no spine. A spine
+    of a net in apart has only spines of shields, or no spine, in the slots beside it.
     """
     groups = check_columns(name, placement)
     units, text = lo.describe(name, groups, ports, header, dummies)
@@ -267,8 +282,8 @@ def columns(name, placement, ports, header=(), dummies=False, short=()):
     left_slots, right_slots = {}, {}
     for channel in range(channels):
         spans = lambda part: {net: (min(ys), max(ys)) for net, ys in heights.get((channel, part), {}).items()}
-        left_slots[channel] = plan_left_slots(spans("left") | spans("both"), rules[channel], short)
-        right_slots[channel] = plan_slots(spans("right"), short)
+        left_slots[channel] = plan_left_slots(spans("left") | spans("both"), rules[channel], short, apart, shields)
+        right_slots[channel] = plan_slots(spans("right"), short, apart, shields)
 
     # Face lines: channel widths from the slots, columns at least GROUP_SPACE apart
     face, pitch = dbu(lo.FACE_GAP), dbu(tech.SPINE_PITCH)

@@ -199,6 +199,21 @@ def test_columns_keep_spaces_and_share_slots():
     assert placement.free_height((0, 0), 0, 10000, [(-500, 20000)]) is None
 
 
+def test_columns_keep_apart_nets_beside_shields_or_empty_slots():
+    spans = {"th": (0, 1000), "OUT": (0, 1000), "VREF": (0, 1000), "far": (5000, 6000)}
+    slots, count = placement.plan_slots(spans, ("th", "OUT", "far"), apart=("th",), shields=("VREF",))
+    assert slots["th"] == 0 and slots["OUT"] == 2 and slots["VREF"] == 1 and slots["far"] == 0 and count == 3
+    slots, _ = placement.plan_slots({"th": (0, 1000), "OUT": (0, 1000)}, ("th", "OUT"), apart=("th",))
+    assert slots == {"th": 0, "OUT": 2}  # an empty slot between
+    slots, _ = placement.plan_left_slots({"th": (0, 1000), "OUT": (0, 1000)}, {}, ("OUT", "th"), apart=("th",))
+    assert slots == {"OUT": 0, "th": 2}
+
+
+def test_group_order_puts_named_tracks_first():
+    assert lo.ordered(["VIN", "th", "AVSS"], ("VIN", "AVSS")) == ["VIN", "AVSS", "th"]
+    assert lo.ordered(["a", "b"], ()) == ["a", "b"]
+
+
 @pytest.mark.parametrize("case", ["none", "empty", "space only", "not a pair", "side", "twice", "space"])
 def test_columns_refuse_malformed_placement(no_magic, case):
     group = pair_group("g", "nfet", "VSS")

@@ -19,7 +19,8 @@ def build(name, schematic=None):
     sch, groups = groups_of(name, PLANS, schematic)
     module = MODULES[name]
     if hasattr(module, "arrange"):
-        return placement.columns(name, module.arrange(groups), sch.ports, header(sch, module.WHAT), short=module.SHORT)
+        return placement.columns(name, module.arrange(groups), sch.ports, header(sch, module.WHAT), short=module.SHORT,
+                                 apart=getattr(module, "APART", ()), shields=getattr(module, "SHIELDS", ()))
     return lo.stack(name, groups, sch.ports, header(sch, module.WHAT))
 
 

@@ -13,6 +13,10 @@ SHORT = ("xu", "xd", "dl", "yu", "yd", "tu", "td", "zu", "zd", "pu", "pd", "sb",
 # Nets whose wire length does not matter when a row is ordered.
 QUIET = ("AVDD", "AVSS", "VREF", "VBNC", "VBPC")
 
+# Floating threshold nodes: their spines stand beside shields or empty slots only.
+APART   = ("th", "tl")
+SHIELDS = ("VREF", "AVSS")
+
 
 # ---------------------------------------------------------------- groups
 
@@ -25,9 +29,9 @@ def logic(sch, prefix, names, first=()):
     return nearest_first(units, {n: weight(n) for n in nets})
 
 
-def group(name, rows):
-    """A group ringed on the bulk of its first unit."""
-    return lo.Group(name, rows[0][0].kind, rows, rows[0][0].bulk)
+def group(name, rows, order=()):
+    """A group ringed on the bulk of its first unit, its tracks in the given order first."""
+    return lo.Group(name, rows[0][0].kind, rows, rows[0][0].bulk, order=tuple(order))
 
 
 def plan(sch):
@@ -36,47 +40,50 @@ def plan(sch):
 
     # Detectors: the pair, and every pfet on its high-impedance node in one group above it
     # The lower detector faces left, so its pair is turned to bring the drains nearest the channel.
-    for side, node, turn in (("up", "xu", False), ("dn", "xd", True)):
+    # Each pair's AVSS gate track runs between VIN and the threshold node and shields one from the other.
+    # The set (reset) gate that hears the gain node and the node's sink face the load group across
+    # its channel at the gain row's height, so only sb (rb) runs on to the core.
+    for side, node, gain, gate, turn in (("up", "xu", "zu", "xset", False), ("dn", "xd", "zd", "xreset", True)):
+        gate_p, starve_p, gate_n, lower_n = f"{gate}_pa", f"{gate}_ps", f"{gate}_na", f"{gate}_nb"
         pair = pair_of(sch, f"xp{side}", f"x{side}_in", f"x{side}_ref", tie="AVSS")
+        threshold = "th" if side == "up" else "tl"
         groups += [
-            group(f"pair_{side}", turned(pair) if turn else pair),
+            group(f"pair_{side}", turned(pair) if turn else pair, ("VIN", "AVSS", threshold)),
             group(f"{side}_tail", [logic(sch, f"x{side}t", [f"x{side}_tail"])]),
             group(f"{side}_load", [logic(sch, f"x{side}g", [f"x{side}_gain", f"x{side}_clamp"], (node,)),
                                    logic(sch, f"x{side}l", [f"x{side}_mirror", f"x{side}_load", f"x{side}_enable"], (node,))]),
+            group(f"{side}_set_n", [logic(sch, f"x{side}sn", [f"x{side}_sink", gate_n, lower_n], (gain,))]),
+            group(f"{side}_set_p", [logic(sch, f"x{side}sp", [gate_p, starve_p], (gain,))]),
         ]
-
-    # Set and reset gates that take zu and zd, with the sinks of zu and zd
-    groups += [
-        group("ugain_p", [logic(sch, "xugp", ["xset_pa", "xset_ps"])]),
-        group("ugain_n", [logic(sch, "xugn", ["xset_na", "xup_sink"])]),
-        group("dgain_p", [logic(sch, "xdgp", ["xreset_pa", "xreset_ps"])]),
-        group("dgain_n", [logic(sch, "xdgn", ["xreset_na", "xdn_sink"])]),
-    ]
 
     # Every other device gated by d or db, with the stages that drive d and db
     groups += [
         group("hub_p", [logic(sch, "xhp", ["xinvd_p", "xsharp_p", "xreset_pb", "xset_pb",
                                            "xselu_pa", "xseld_pa", "xselju_pa", "xseljd_pa"])]),
-        group("hub_n", [logic(sch, "xhn", ["xinvd_n", "xsharp_n", "xreset_nb", "xset_nb",
+        group("hub_n", [logic(sch, "xhn", ["xinvd_n", "xsharp_n",
                                            "xselu_na", "xseld_na", "xselju_na", "xseljd_na"])]),
     ]
 
-    # Latch, output and threshold refresh; the delay stage in a pair of groups of its own
+    # Latch and output; the delay stage in a pair of groups of its own
     groups += [
-        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xout_n", "xoutb_n"]),
-                          logic(sch, "xrn", ["xrefresh_up_n", "xrefresh_dn_n"])]),
-        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xout_p", "xoutb_p"]),
-                          logic(sch, "xrp", ["xrefresh_up_p", "xrefresh_dn_p"])]),
+        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xout_n", "xoutb_n"])]),
+        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xout_p", "xoutb_p"])]),
         group("delay_n", [logic(sch, "xdln", ["xslow_n", "xdelay_n", "xdelay_sn"], ("dl",))]),
         group("delay_p", [logic(sch, "xdlp", ["xslow_p", "xdelay_p", "xdelay_sp"], ("dl",))]),
     ]
 
-    # Clamp gate, threshold limits, delta selects and kick drivers' nfets
+    # Refresh and limit devices of each threshold node, beside its own capacitors
+    # th and tl never share a group, so neither couples to the other or to the latch inside one.
+    for side, node in (("up", "th"), ("dn", "tl")):
+        groups += [
+            group(f"{node}_n", [logic(sch, f"x{node}n", [f"xrefresh_{side}_n", f"xlimit_{side}_n"], (node,))]),
+            group(f"{node}_p", [logic(sch, f"x{node}p", [f"xrefresh_{side}_p", f"xlimit_{side}_p"], (node,))]),
+        ]
+
+    # Clamp gate, delta selects and kick drivers' nfets
     groups += [
         group("cg_n", [logic(sch, "xcgn", ["xcg_sink"])]),
         group("cg_p", folded(logic(sch, "xcgp", ["xcg_gain", "xcg_clamp"]), 3)),
-        group("limit_n", [logic(sch, "xlmn", ["xlimit_up_n", "xlimit_dn_n"])]),
-        group("limit_p", [logic(sch, "xlmp", ["xlimit_up_p", "xlimit_dn_p"])]),
         group("sel_n", [logic(sch, "xsn0", ["xselu_nb", "xseld_nb", "xselju_nb", "xseljd_nb", "xinv0_n", "xinv1_n"]),
                         logic(sch, "xsn1", ["xkicku_n", "xkickd_n", "xkickju_n", "xkickjd_n"])]),
         group("sel_p", [logic(sch, "xsp", ["xselu_pb", "xseld_pb", "xselju_pb", "xseljd_pb", "xinv0_p", "xinv1_p"])]),
@@ -95,20 +102,18 @@ def plan(sch):
 # ---------------------------------------------------------------- placement
 
 # Columns left to right, each bottom to top: group, the side its tracks leave on, space below (um).
-# Each pair sits under its load group in one column, both facing one channel. The 14 um below
-# delay_n lifts it level with delay_p across the upper detector's channel, and keeps their dl
-# tracks more than CROSS_KEEP apart so dl takes one spine there.
+# Each pair sits under its load group in one column. The set and reset gates face their load group
+# across its channel at the gain row's height. Everything on th stays left of the first detector and
+# everything on tl right of the second, so neither threshold node enters the core's channel.
 COLUMNS = [
-    [("mim_up",  "right",  0.0), ("cg_p",    "right",  0.0)],
-    [("up_tail", "right",  0.0), ("pair_up", "right",  0.0), ("up_load", "right",  0.0), ("ten_up",  "left",   0.0),
-     ("limit_n", "left",   0.0), ("delay_p", "right",  0.0)],
-    [("ugain_n", "right",  0.0), ("latch_n", "right",  0.0), ("hub_n",   "right",  0.0), ("dgain_n", "right",  0.0),
-     ("cg_n",    "right",  0.0), ("delay_n", "left",  14.0)],
-    [("ugain_p", "left",   0.0), ("latch_p", "left",   0.0), ("hub_p",   "left",   0.0), ("dgain_p", "left",   0.0),
-     ("sel_p",   "left",   0.0)],
-    [("dn_tail", "left",   0.0), ("pair_dn", "left",   0.0), ("dn_load", "left",   0.0), ("ten_dn",  "right",  0.0),
-     ("limit_p", "right",  0.0), ("kick_p",  "right",  0.0)],
-    [("mim_dn",  "left",   0.0), ("sel_n",   "left",   0.0)],
+    [("mim_up",   "right", 0.0), ("th_n",     "right", 0.0), ("th_p",     "right", 0.0), ("cg_p",     "right", 0.0)],
+    [("up_tail",  "right", 0.0), ("pair_up",  "right", 0.0), ("up_load",  "right", 0.0), ("ten_up",   "left",  0.0)],
+    [("sel_n",    "right", 0.0), ("up_set_p", "left",  0.0), ("up_set_n", "left",  0.0), ("hub_n",    "right", 0.0),
+     ("cg_n",     "right", 0.0), ("delay_n",  "right", 0.0), ("latch_n",  "right", 0.0)],
+    [("kick_p",   "left",  0.0), ("sel_p",    "left",  0.0), ("dn_set_p", "right", 0.0), ("dn_set_n", "right", 0.0),
+     ("hub_p",    "left",  0.0), ("delay_p",  "left",  0.0), ("latch_p",  "left",  0.0)],
+    [("dn_tail",  "left",  0.0), ("pair_dn",  "left",  0.0), ("dn_load",  "left",  0.0), ("ten_dn",   "right", 0.0)],
+    [("mim_dn",   "left",  0.0), ("tl_n",     "left",  0.0), ("tl_p",     "left",  0.0)],
 ]
 
 

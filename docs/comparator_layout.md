@@ -12,8 +12,13 @@ mirrored. A net that enters a channel from both sides takes one met1 spine there
 would cross a track of another net on met2. In that case it takes a spine on each side. Spines whose
 heights do not overlap share a slot, and the nets listed first in the plan's SHORT take the slots
 nearest the groups. A net with spines in several channels is joined by met3 bridges over the columns
-between them. A net wired by a single track takes no spine at all. `layout.stack`, the single column
-of the other blocks, is unchanged, and those blocks build to the same shapes as before.
+between them. A net wired by a single track takes no spine at all.
+
+The spine of a net in the plan's APART (th and tl) has only a spine of a net in SHIELDS (VREF and
+AVSS), or an empty slot, on each side wherever their heights overlap. A group may name nets whose
+tracks come first in each of its rows, bottom up. Each input pair uses this to run its AVSS gate
+track between VIN and its threshold node. `layout.stack`, the single column of the other blocks, is
+unchanged, and those blocks build to the same shapes as before.
 
 ## 2. Groups
 
@@ -25,23 +30,32 @@ Each detector keeps its high-impedance node inside one column. Its load group ho
 that node, the gain device and clamp in one row and the mirror, load and enable in the other, with
 the node's units nearest the channel. It sits right above its pair, and both face the same channel.
 The lower detector faces left, so `common.turned` turns every unit of its pair alike and its drains
-stay nearest the channel. The delay stage has a pair of groups of its own, which face each other
-across the upper detector's channel at nearly the same height.
+stay nearest the channel.
+
+The set gate, its starved source and the sink of zu form two groups, up_set_p and up_set_n. They
+face the upper load group across its channel, level with its gain row, so zu stays in that channel
+and only sb runs on to the core. The reset gate and the sink of zd do the same beside the lower
+detector.
+
+The refresh and limit devices of th form th_n and th_p, next to the array of th. Those of tl form
+tl_n and tl_p, next to the array of tl. Everything on th lies left of the upper detector and
+everything on tl right of the lower one. Neither node enters the core's channel, and only OUT and qr
+come to them from the core, on bridges at the height of their gate tracks.
 
 The clamp-gate replica of ten units is folded into three rows by `common.folded`. The latch, the
-set and reset gates and the groups gated by d and db form the core, with the nfet half and the pfet
-half facing one channel.
+groups gated by d and db, the delay stage, the delta selects and the kick drivers form the core,
+with the nfet half and the pfet half facing one channel.
 
 The columns run from left to right as the table below gives them, each listed from the bottom up.
 
 | column | groups, bottom to top | faces |
 |---|---|---|
-| 1 | mim_up, cg_p | right |
-| 2 | up_tail, pair_up, up_load, ten_up, limit_n, delay_p | right, then left, delay_p right |
-| 3 | ugain_n, latch_n, hub_n, dgain_n, cg_n, delay_n | right, delay_n left |
-| 4 | ugain_p, latch_p, hub_p, dgain_p, sel_p | left |
-| 5 | dn_tail, pair_dn, dn_load, ten_dn, limit_p, kick_p | left, then right |
-| 6 | mim_dn, sel_n | left |
+| 1 | mim_up, th_n, th_p, cg_p | right |
+| 2 | up_tail, pair_up, up_load, ten_up | right, ten_up left |
+| 3 | sel_n, up_set_p, up_set_n, hub_n, cg_n, delay_n, latch_n | right, the set groups left |
+| 4 | kick_p, sel_p, dn_set_p, dn_set_n, hub_p, delay_p, latch_p | left, the reset groups right |
+| 5 | dn_tail, pair_dn, dn_load, ten_dn | left, ten_dn right |
+| 6 | mim_dn, tl_n, tl_p | left |
 
 ## 3. Figures
 
@@ -50,11 +64,11 @@ drc,lvs,pex -j 3 -v`, which reports comparator.area_um2 and the block's wiring.
 
 | figure | value |
 |---|---|
-| width x height | 250.65 x 93.30 um |
-| area | 23386 um2 |
-| area with the sampler (1385.6 um2) | 24772 um2 |
-| wiring of the whole block | 1408 fF |
-| drc, lvs, pex | pass, 93 devices and 9 ports matched |
+| width x height | 252.53 x 104.08 um |
+| area | 26282 um2 |
+| area with the sampler (1385.6 um2) | 27668 um2 |
+| wiring of the whole block | 1360 fF |
+| drc, lvs, pex | pass, 95 devices and 9 ports matched |
 
 Each net's capacitance below is the sum of every capacitor on that net in
 build/signoff/channel-post/netlists/comparator.spice, the netlist that the pex check of the same run
@@ -66,34 +80,53 @@ The sums come from this command.
 
 | net | fF | net | fF | net | fF |
 |---|---|---|---|---|---|
-| xu | 12.29 | xd | 11.88 | dl | 11.35 |
-| yu | 19.57 | yd | 19.40 | vcl | 77.03 |
-| tu | 14.83 | td | 14.40 | sb | 17.69 |
-| zu | 17.10 | zd | 19.58 | rb | 17.45 |
-| pu | 5.38 | pd | 5.51 | q | 21.41 |
-| d | 22.92 | db | 26.66 | qb | 35.53 |
-| dn | 18.03 | th | 142.01 | tl | 144.03 |
+| xu | 12.26 | xd | 11.82 | dl | 14.22 |
+| yu | 19.80 | yd | 18.34 | vcl | 81.75 |
+| tu | 14.82 | td | 14.13 | sb | 22.78 |
+| zu | 9.89 | zd | 9.36 | rb | 26.54 |
+| pu | 5.32 | pd | 5.12 | q | 14.23 |
+| d | 32.61 | db | 34.33 | qb | 21.03 |
+| dn | 11.92 | th | 113.51 | tl | 112.23 |
+
+The coupling of th and tl to each switching net comes from the same netlist, summed over every
+capacitor between the two nets by this command.
+
+    awk '/^C/ && ($2 == "th" || $3 == "th") {n = $2 == "th" ? $3 : $2; c[n] += $4}
+         END {for (n in c) printf "%s %.2f\n", n, c[n] * 1e15}' \
+        build/signoff/channel-post/netlists/comparator.spice
+
+The table below gives them, with tl read the same way. A net not listed couples less than 0.01 fF
+to both nodes. That covers q, qb, sb, rb, d, db, dl, dn, gu, hd, gj, hj, sn and rn.
+
+| net | th, fF | tl, fF |
+|---|---|---|
+| OUT | 0.25 | 0.12 |
+| qr | 0.13 | 0.17 |
+| zu | 0.03 | 0.00 |
+| zd | 0.00 | 0.01 |
+| th or tl, each other | 0.00 | 0.00 |
+| VIN | 0.50 | 0.68 |
+| VREF | 65.83 | 69.25 |
+| AVSS | 34.08 | 32.80 |
 
 The MIM array of one threshold node, drawn alone by `mim_array.mim_array(6.0, [("VREF", 15), ("ku",
 1)], "th", "AVSS", cols=4)` and extracted by Magic's `extract all` and `ext2spice cthresh 0`, puts
-91.0 fF on its top plate. A 2 um unit in its ring, drawn the same way, puts 3.0 fF. About 48 fF of th
-and 50 fF of tl is therefore wiring between the arrays and the rest of the block.
+91.0 fF on its top plate. A 2 um unit in its ring, drawn the same way, puts 3.0 fF. About 20 fF of th
+and 18 fF of tl is therefore wiring between the arrays and the rest of the block.
 
 ## 4. Open items
+
+zu and zd carry 9.9 and 9.4 fF, not the 5 fF wanted. Their spines now stay in the detector's
+channel, 10 and 14 um long. What remains is mostly inside the groups. The tracks and stubs of zu run
+beside those of pu in the gain row, and beside AVSS and VBNC in the sink's row.
 
 xu and xd carry about 12 fF, not the 5 fF wanted. Most of it is coupling to the nets that run
 beside them. The tracks of tu and yu lie on each side of xu in the pair, and the spines of yu and tu
 stand next to its spine in the channel. The spine itself runs about 26 um, from the pair's lower row
-to the load group above it. A trial with the load group across the channel from its pair, at
-unmatched heights, gave 14.6 fF, since its tracks then cross every slot of that channel. Reaching 5 fF would take an empty slot on each side of
-these spines and a pair whose drain tracks are not flanked by its other nets.
+to the load group above it.
 
-dl carries 11.4 fF, not 6 fF, because its tracks cross the 10 um channel between delay_n and
-delay_p. The other fast nets carry 14 to 36 fF, against the 10 fF wanted. Only pu and pd, whose
-wiring stays inside the load group, are under it.
-
-th and tl carry about 48 and 50 fF beyond their arrays, against the 30 fF wanted. Their pair faces
-the channel on the far side of its column from the array, so each takes a met3 bridge over it.
+dl carries 14.2 fF, not 6 fF. The other fast nets carry 14 to 35 fF, against the 10 fF wanted. sb
+and rb grew from about 18 fF to 23 and 27 fF, since each now runs from its detector to the core.
 
 The area is about three times the 8000 um2 budget for the comparator and the sampler. The four MIM
 groups alone take 8062 um2 as the MIM array primitive draws them.
