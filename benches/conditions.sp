@@ -23,7 +23,7 @@
 * PLANNING: I_ref, delta, feed-through and lag until references and comparator exist.
 * Integrating C at low MIM C, from the cap bank at cap_code 7: 8 units x (11.5 um)^2 x 1.78 fF/um2
 * (edge growth left out: it only adds C) = 1.883 pF.
-.param c_unit_w = 11.5
+.param c_unit_w = 20
 .param c_int_low = {8*c_unit_w*c_unit_w*1.78e-15}
 * PLANNING: highest I_ref over corners (references not built).
 .param iref_max = 125n

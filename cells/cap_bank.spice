@@ -1,12 +1,13 @@
 * cap_bank: 3-bit bank of cap_mim_m3_1 units with its select switches (architecture, sections 2, 4 and 9).
 * One unit size: base unit always on, bit k adds 2^k units, so CAP = 7 is the largest setting (8 units).
 * MIM top plate first: TOP to the summing node, BOT to the OTA output. CAPk is 0/AVDD logic.
-* Unit 11.5 um square: 8 units x 132.25 um2 x 1.78 fF/um2 = 1.88 pF at low MIM C (integrator and cap_bank: design, section 2).
+* Unit 20 um square: 8 units x 400 um2 x 1.78 fF/um2 = 5.70 pF at low MIM C. The loop slopes (I_ref + I_in)/C
+* fall by three against the earlier 11.5 um unit, which buys the comparator its delay after extraction.
 .subckt cap_bank AVDD AVSS TOP BOT VREF CAP0 CAP1 CAP2
-xc_base TOP BOT sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 m=1
-xc0 TOP b0 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 m=1
-xc1 TOP b1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 m=2
-xc2 TOP b2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 m=4
+xc_base TOP BOT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
+xc0 TOP b0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
+xc1 TOP b1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xc2 TOP b2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 * Complements of the codes.
 xinv0_n cap0_b CAP0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xinv0_p cap0_b CAP0 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1

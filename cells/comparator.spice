@@ -4,8 +4,10 @@
 .subckt comparator AVDD AVSS VIN VREF OUT DSEL0 DSEL1 VBNC VBPC
 
 * ---------------------------------------------------------------- upper detector, VIN against th
-* The clamp holds xu a little above the gain stage's trip, so xu swings tens of mV, not a volt,
+* The clamp holds xu a little above the gain stage's trip, so xu swings about 0.2 V, not a volt,
 * when VIN crosses. It drains into the tail, so the detector draws its tail current and no more.
+* xup_clear empties zu as the detector is disarmed: the 20 nA sink alone took microseconds, and a
+* detector re-armed with zu still high fired at once (seen after extraction at start-up).
 xup_in        xu   VIN   tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xup_ref       yu   th    tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xup_tail      tu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
@@ -14,7 +16,8 @@ xup_mirror    xu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xup_clamp     tu   vcl   xu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xup_enable    pu   d     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 m=1
 xup_gain      zu   xu    pu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5 m=2
-xup_sink      zu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=2
+xup_sink      zu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   m=2
+xup_clear     zu   d     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- lower detector, tl against VIN
 xdn_in        xd   tl    td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
@@ -25,7 +28,8 @@ xdn_mirror    xd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xdn_clamp     td   vcl   xd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xdn_enable    pd   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 m=1
 xdn_gain      zd   xd    pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5 m=2
-xdn_sink      zd   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=2
+xdn_sink      zd   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   m=2
+xdn_clear     zd   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- clamp gate
 * A replica of the gain stage at its trip over a replica of the clamp at a tenth of its

@@ -52,7 +52,7 @@ def plan(sch):
             group(f"{side}_tail", [logic(sch, f"x{side}t", [f"x{side}_tail"])]),
             group(f"{side}_load", [logic(sch, f"x{side}g", [f"x{side}_gain", f"x{side}_clamp"], (node,)),
                                    logic(sch, f"x{side}l", [f"x{side}_mirror", f"x{side}_load", f"x{side}_enable"], (node,))]),
-            group(f"{side}_set_n", [logic(sch, f"x{side}sn", [f"x{side}_sink", gate_n, lower_n], (gain,))]),
+            group(f"{side}_set_n", [logic(sch, f"x{side}sn", [f"x{side}_sink", f"x{side}_clear", gate_n, lower_n], (gain,))]),
             group(f"{side}_set_p", [logic(sch, f"x{side}sp", [gate_p, starve_p], (gain,))]),
         ]
 
