@@ -17,28 +17,33 @@
 .param p_preset = 512
 .param t_clk = 4u
 
-* Swing sum (architecture section 4; design-review findings O4, B2), worst corner ff, 3.0 V,
-* 125 C, low MIM C, highest I_ref, delta as the loop sees it:
-*   V_sw >= delta_loop + (|I_in| + I_ref) T_clk / C + feed-through + lag
-* PLANNING: I_ref, delta, feed-through and lag until references and comparator exist.
-* Integrating C at low MIM C, from the cap bank at cap_code 7: 8 units x (11.5 um)^2 x 1.78 fF/um2
-* (edge growth left out: it only adds C) = 1.883 pF.
-.param c_unit_w = 20
-.param c_int_low = {8*c_unit_w*c_unit_w*1.78e-15}
+* ---------------------------------------------------------------- swing window
+* The window half-width V_sw holds, at the worst corner (low MIM C, highest I_ref):
+*   V_sw >= delta_loop + (|I_in| + I_ref) T_clk / C + v_feed + v_lag
+* Integrating C at low MIM C, cap_code 7: 8 units x (20 um)^2 x 1.78 fF/um2 = 5.70 pF. The edge
+* growth is left out, which only under-states C.
+.param c_unit_w   = 20
+.param c_int_low  = {8*c_unit_w*c_unit_w*1.78e-15}
 * PLANNING: highest I_ref over corners (references not built).
-.param iref_max = 125n
+.param iref_max   = 125n
 * Largest input magnitude of the range.
-.param iin_max = 100n
-* PLANNING: delta as the loop sees it, upper bound of the delta rows (comparator not built).
-.param delta_loop = 0.12
-* PLANNING: OTA feed-through, change of I/Gm when D flips (design-review finding B2).
-.param v_feed = 0.12
-* PLANNING: comparator lag, slope x delay (design-review finding B2).
-.param v_lag = 0.13
-* The window half-width: the swing sum above, rounded up to 10 mV (0.848 V -> 0.85 V today).
-.param v_sw = {ceil(100*(delta_loop + (iin_max + iref_max)*t_clk/c_int_low + v_feed + v_lag))/100}
-* PLANNING: comparator delay bound, the lag term over the fastest slope (|I_in| + I_ref)/C (1.09 us).
-.param t_cmp = {v_lag*c_int_low/(iin_max + iref_max)}
+.param iin_max    = 100n
+* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction
+* (110.4 mV at ss_3v0_125), rounded up to 1 mV. It already holds the comparator's lag.
+.param delta_loop = 0.111
+* PLANNING: OTA feed-through, the change of I/Gm when D flips.
+.param v_feed     = 0.12
+* Comparator delay: the longest the comparator bench measured after extraction (705 ns at
+* fs_3v0_125), rounded up to 10 ns. The lag term takes it at the steepest slope. delta_loop holds
+* the same lag, so the window and the range bench's loop both count it twice.
+.param t_cmp      = 0.71u
+.param v_lag      = {t_cmp*(iin_max + iref_max)/c_int_low}
+* Swing sum, rounded up to 10 mV (0.417 V -> 0.42 V).
+.param v_sum      = {ceil(100*(delta_loop + (iin_max + iref_max)*t_clk/c_int_low + v_feed + v_lag))/100}
+* Window half-width: the sum, but never under 0.85 V. With the electrode on the summing node its
+* slow exchange swings U by up to 0.62 V at +/-100 nA, far past the sum, until an input buffer
+* isolates it. The integrator bench judges the gain over this same window.
+.param v_sw       = {max(v_sum, 0.85)}
 
 * Electrode model (architecture, section 5; design review L1): pad capacitance at IIN, then the
 * solution resistance in series with the double layer C_dl in parallel with R_ct; VREF is driven
