@@ -75,9 +75,12 @@ The table below lists every finding with its case, severity, fix and cover.
      - high, the loop would not convert as the recursion assumes.
      - Cell ``sampler``, a thick-oxide clocked latch reset to D_0 = -1, sits between the
        comparator and the references. Its output D drives the references and the counter.
-     - The sampler is drawn and passes drc, lvs and pex in the sign-off run. The comparator
-       bench (benches/comparator.sp) takes the decision from it at CLK. The range bench closes
-       its loop with a bench sampler until the channel is laid out whole with issue 11.
+     - The sampler is drawn and passes drc, lvs and pex in the sign-off run (comparator design
+       note, section 7, run E). The comparator bench (benches/comparator.sp) takes the decision
+       from it at CLK, and delta_pos and delta_neg judge the thresholds it catches at 17 corners
+       before and after extraction (comparator design note, section 5, runs A and B). The range
+       bench closes its loop with a bench sampler until the channel is laid out whole with issue
+       11.
    * - O2
      - DNL and carry cannot get a corner's extracted figures
      - A command bench simulates one cell's netlist and cannot read another bench's figures.
@@ -101,8 +104,8 @@ The table below lists every finding with its case, severity, fix and cover.
      - For the gain, the integrator bench takes every gate of ``integrator_ota`` from ``bias``
        fed at IBIAS. integrator_gain is met at 17 corners after extraction, lowest 78.883 dB at
        ss_3v0_125 against 60 dB (integrator_ota and bias design note, section 1, run D). For
-       delta, the comparator bench takes VBNC and VBPC from ``bias``. The delta rows come with
-       issue 4.
+       delta, the comparator bench takes VBNC and VBPC from ``bias``, and the delta rows are met
+       at 17 corners after extraction (comparator design note, section 5, run B).
    * - O4
      - Used swing needed by two rows, produced by neither
      - The gain row would be judged over a guessed swing narrower than the one a conversion
@@ -173,11 +176,15 @@ The table below lists every finding with its case, severity, fix and cover.
      - high, the swing sum, the window and the model would take a delta the loop never sees.
      - The comparator bench ramps slowly and at the loop's slopes, with the decision sampled by
        the sampler at CLK. Every value it prints is judged by delta_pos and delta_neg, and the
-       model and the swing sum take the loop's delta. The comparator is being redesigned with
-       two detectors, a set-reset latch, and delta from a MIM capacitor ratio of VREF refreshed
-       on the idle threshold.
-     - Comes with issue 4. The threshold extraction of the comparator bench's post script is
-       tested in tests/test_comparator_post.py.
+       model and the swing sum take the loop's delta. The comparator has two detectors, a
+       set-reset latch, and delta from a MIM capacitor ratio of VREF refreshed on the idle
+       threshold. The cap bank's 20 um units lower the loop's slopes by three, so the extracted
+       comparator's lag fits the band.
+     - delta_pos and delta_neg met at 17 corners: 84.59 to 96.03 mV on the schematic, 81.75 to
+       110.40 mV after extraction (comparator design note, section 5, runs A and B). The measured
+       loop delta (111 mV) and delay (0.71 us) replace the planning values in the shared bench
+       conditions. The threshold extraction of the post script is tested in
+       tests/test_comparator_post.py. The rows under mismatch are missed and pending.
    * - B1
      - CI over its limit on two cores
      - Whole conversions for supply and range at every corner in both runs, carry and sweep, and
@@ -200,8 +207,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - The window in the conditions every bench shares holds both terms. The range bench closes
        its loop through the real amplifier with a bench comparator delayed by the bound, and
        input_range is met at 17 corners (integrator design note, section 1, runs A, D and E).
-       The measured lag and delta replace the planning values with issue 4, and the loop of
-       real blocks comes with issue 11.
+       The measured loop delta (111 mV) and delay (0.71 us) replaced the planning values, and
+       input_range stayed met, 110 to 120 nA at 17 corners (integrator design note, section 8,
+       run H). The loop of real blocks comes with issue 11.
    * - B3
      - Issues too large for a session
      - The channel issue needed hours of its own conversions and a local sign-off before any
@@ -370,8 +378,6 @@ cover it brings.
 
    * - issue or work
      - rows
-   * - issue 4, comparator and sampler
-     - L5, and the delta half of O3 and the measured lag of B2
    * - issue 8, sign-off housekeeping
      - B1, R1, R3, the block currents of R2, and ``make mc500`` for L3
    * - issue 9, references fed from IREF

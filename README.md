@@ -24,18 +24,18 @@ On a fresh machine, from the project's root:
     make test                     # the tests
 
 Other jobs: `make layout` (layouts only, into build/gds/), `make signoff-pre` (every row judged on the
-schematics, before extraction), `make check-rings` (each protected group, today the integrator's input
+schematics, before extraction, against the locked channel_pre.limits.toml), `make check-rings` (each protected group, today the integrator's input
 pair, in the single hole of a closed tap ring of its type; its two planted faults run in `make signoff`). `.ci/run` is what CI runs: the tests, the layouts, both sign-off runs,
 and the pending list.
 
 ## Layout
 | folder | what |
 |---|---|
-| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), layout.py (rows, tracks, spines, labels), netlist.py, rings.py (ring check), primitives/, blocks/ (layout plans read from the schematics), benches/ (post scripts) |
+| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), layout.py (rows, tracks, spines, labels), placement.py (groups in columns around shared channels), netlist.py, rings.py (ring check), primitives/, blocks/ (layout plans read from the schematics), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
 | signoff/ | channel.toml, its implementation file channel.cells.toml, the locked limits, pending |
-| docs/ | one note per block, review.md |
+| doc/ | one design note per block, the comparator's layout note, design_review.rst (the review table) |
 | tests/ | pytest; tests/faults/ holds the planted faults' patches |
 
 Nothing under build/ (GDS, device cache, extraction, runs) is committed.

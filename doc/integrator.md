@@ -1,8 +1,9 @@
 # integrator and cap_bank: design
 
 The integrator (integrator_ota and cap_bank in feedback, input, steering and reset switches) and its
-range bench (architecture, sections 2 to 5 and 9; design review L1, O4, B2). Figures on the
-schematic (runs A, B) and after extraction (runs D, E).
+range bench. Figures on the schematic (runs A, B) and after extraction (runs D, E) belong to the
+earlier bank of 11.5 um units. The bank now uses 20 um units, and section 8 gives its figures (runs
+G and H).
 
 ## 1. Figures
 
@@ -145,3 +146,39 @@ capacitance at the summing node).
 - Switch leakage at IIN and SUM and charge injection at the SYNC edges: no bench of the project
   measures them.
 - The steering and reset gates under a conversion with compensation steps (carry and sweep benches).
+
+## 8. The bank of 20 um units
+
+The bank's unit grew from 11.5 to 20 um so that the loop's slopes (I_ref + I_in)/C fall by three:
+the extracted comparator's delay, 0.36 to 0.71 us, then costs at most about 20 mV of the delta band
+(comparator design note, section 5). The unit count and the switches are unchanged.
+
+The table below gives the new bank's values and the swing sum of the shared bench conditions.
+
+| | value |
+|---|---|
+| C at code 7, low MIM C (1.78 fF/um2 x 8 x 400 um2) | 5.70 pF |
+| (|I_in| + I_ref) T_clk / C = 225 nA x 4 us / 5.70 pF | 0.158 V |
+| delta_loop, measured (comparator design note, section 5) | 0.111 V |
+| feed-through (planning, unchanged) | 0.12 V |
+| lag, 0.71 us at 39.5 mV/us | 0.028 V |
+| swing sum, rounded up to 10 mV | 0.42 V |
+| window half-width V_sw, the sum but never under 0.85 V | 0.85 V |
+
+The window stays 0.85 V, above the sum, because the electrode on the summing node swings U further
+than the per-period sum: U reached 0.62 V from VREF at +/-100 nA (sf_3v6_125 and ff_3v6_m40, run H),
+and with a 0.42 V window the range row fell to 50 nA at most corners. The gain is judged over the
+same 0.85 V window. The input buffer, which removes the electrode's slow exchange, is not built yet.
+
+The figures after the change are given below.
+
+| figure | schematic | after extraction | run |
+|---|---|---|---|
+| integrator.gain_db over 0.65 to 2.35 V, 17 corners | 78.88 to 82.38 dB, lowest at ss_3v0_125 | 78.88 to 82.38 dB, lowest at ss_3v0_125 | G |
+| range.fs_na, 17 corners | 110 to 120 nA, 110 at 11 corners with tt | 110 to 120 nA, 110 at tt | H |
+| cap_bank drawn | | 153.55 x 149.47 um, 22,950 um2 | E2 |
+| integrator drawn | | 165.55 x 256.19 um, 42,412 um2 | E2 |
+
+- G: `signoff sim signoff/channel.toml integrator -j 8` and the same with `--schematic`, 2026-12-22.
+- H: `signoff sim signoff/channel.toml range -j 8` and the same with `--schematic`, 2026-12-22.
+- E2: `make layout`, 2026-12-22.
