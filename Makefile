@@ -15,7 +15,7 @@ signoff: layout
 
 # The pre-extraction run: every row judged on the schematics.
 signoff-pre:
-	$(SIGNOFF) run signoff/channel.toml -D variant=pre -D layout= -D limits=channel_pre.limits.toml
+	$(SIGNOFF) run signoff/channel_pre.toml
 
 # Each protected group (the integrator's input pair) in the single hole of a closed ring of its type.
 check-rings: layout

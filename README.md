@@ -23,8 +23,8 @@ On a fresh machine, from the project's root:
     make signoff                  # builds every layout, then signs off: the main job
     make test                     # the tests
 
-Other jobs: `make layout` (layouts only, into build/gds/), `make signoff-pre` (every row judged on the
-schematics, before extraction, against the locked channel_pre.limits.toml), `make check-rings` (each protected group, today the integrator's input
+Other jobs: `make layout` (layouts only, into build/gds/), `make signoff-pre` (signoff/channel_pre.toml: every row of the locked
+channel_pre.limits.toml judged on the schematics, before extraction), `make check-rings` (each protected group, today the integrator's input
 pair, in the single hole of a closed tap ring of its type; its two planted faults run in `make signoff`). `.ci/run` is what CI runs: the tests, the layouts, both sign-off runs,
 and the pending list.
 
@@ -34,7 +34,7 @@ and the pending list.
 | blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), layout.py (rows, tracks, spines, labels), placement.py (groups in columns around shared channels), netlist.py, rings.py (ring check), primitives/, blocks/ (layout plans read from the schematics), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
-| signoff/ | channel.toml, its implementation file channel.cells.toml, the locked limits, pending |
+| signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), their implementation file channel.cells.toml, the locked limits, pending |
 | doc/ | one design note per block, the comparator's layout note, design_review.rst (the review table) |
 | tests/ | pytest; tests/faults/ holds the planted faults' patches |
 

@@ -110,10 +110,11 @@ fs_3v0_125 (run C). The cap bank now uses 20 um units, which lowered the slopes 
 every value inside the band. The measured loop delta (111 mV) and delay (0.71 us) replace the
 planning values of the shared bench conditions.
 
-Under mismatch the thresholds spread with each detector's pair and load offset. Run D (40 samples
-at tt, on the schematic with the earlier bank) put delta_pos between 66.7 and 126.0 mV and
-delta_neg between 70.8 and 121.5 mV, 10 and 11 of 120 values outside 80 to 120 mV. The stretch rows
-delta_pos_mc and delta_neg_mc are therefore missed and listed as pending.
+Under mismatch the thresholds spread with each detector's pair and load offset. The sign-off run
+(run F) samples 40 mismatch draws at tt after extraction: delta_pos from 69.0 to 123.1 mV and
+delta_neg from 67.4 to 126.1 mV, 9 and 10 of 120 values outside 80 to 120 mV. The stretch rows
+delta_pos_mc and delta_neg_mc are therefore missed and listed as pending. Run D, on the schematic
+of an earlier sizing, gave the same spread (66.7 to 126.0 mV).
 
 ## 6. The sampler
 
@@ -131,8 +132,6 @@ and the coupling of th and tl are in the comparator layout note.
 ## 8. Not run, and open
 
 - The 10 mV and the 0 mV settings were not simulated.
-- Mismatch after extraction and with the 5.70 pF bank was not run for this note; the sign-off run
-  samples it.
 - The comparator's supply current over the 17 corners was measured only on scratch decks of an
   earlier sizing (222 to 298 nA with the sampler, against a target of 250 nA); the bench does not
   print it yet.
@@ -152,3 +151,5 @@ and the coupling of th and tl are in the comparator layout note.
   2026-12-22, with the earlier bank, before the gain nodes' clear devices and the delayed refresh
   drive were added.
 - E: `make layout && signoff run signoff/channel.toml --only drc,lvs,pex -j 8 -v`, 2026-12-22.
+- F: `signoff run signoff/channel.toml -j 8`, 2026-12-22, on the committed sources: 1018 s on 8 cores,
+  111.5 CPU-minutes.
