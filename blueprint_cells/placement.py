@@ -80,20 +80,24 @@ def fits(taken, slot, net, low, high, apart=(), shields=()):
     return True
 
 
+def take_slot(taken, slot, net, span, apart=(), shields=()):
+    """The first slot from slot on where net's span fits; marks it taken and returns it."""
+    low, high = span
+    while not fits(taken, slot, net, low, high, apart, shields):
+        slot += 1
+    while len(taken) <= slot:
+        taken.append([])
+    taken[slot].append((low, high, net))
+    return slot
+
+
 def plan_slots(spans, first, apart=(), shields=()):
     """Spine slot of each net on one side, counted from the groups: nets of first, then the shortest
     spans, take the nearest slot that fits. Returns (slots, slot count)."""
     rank = {net: k for k, net in enumerate(first)}
     slots, taken = {}, []
     for net in sorted(spans, key=lambda n: (rank.get(n, len(rank)), spans[n][1] - spans[n][0])):
-        low, high = spans[net]
-        slot = 0
-        while not fits(taken, slot, net, low, high, apart, shields):
-            slot += 1
-        while len(taken) <= slot:
-            taken.append([])
-        taken[slot].append((low, high, net))
-        slots[net] = slot
+        slots[net] = take_slot(taken, 0, net, spans[net], apart, shields)
     return slots, len(taken)
 
 
@@ -130,14 +134,8 @@ def plan_left_slots(spans, after, first, apart=(), shields=()):
     while waiting:
         ready = [net for net, before in waiting.items() if not before]
         net = min(ready, key=lambda n: (rank.get(n, len(rank)), spans[n][1] - spans[n][0]))
-        low, high = spans[net]
-        slot = max((slots[a] + 1 for a in after if net in after[a]), default=0)
-        while not fits(taken, slot, net, low, high, apart, shields):
-            slot += 1
-        while len(taken) <= slot:
-            taken.append([])
-        taken[slot].append((low, high, net))
-        slots[net] = slot
+        first_free = max((slots[a] + 1 for a in after if net in after[a]), default=0)
+        slots[net] = take_slot(taken, first_free, net, spans[net], apart, shields)
         del waiting[net]
         for before in waiting.values():
             before.discard(net)
