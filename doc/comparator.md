@@ -9,14 +9,14 @@ in the comparator layout note.
 Two detectors watch VIN, one against the upper threshold th and one against the lower threshold tl.
 A set-reset latch holds the state. OUT goes high when the upper detector fires and low when the
 lower one fires. Only the detector on the live threshold is heard: the latch gates each detector's
-output with d, a copy of the state delayed by about 0.3 to 0.5 us.
+output with d, a copy of the state delayed by a starved inverter.
 
 Each detector is an NMOS pair with a PMOS mirror load. Its output node xu (xd) drives the gate of a
 PMOS gain device whose drain zu (zd) is pulled down by a 20 nA sink. A clamp from xu into the tail
-holds xu about 0.15 to 0.24 V above the gain device's trip while VIN is far from the threshold, so
+holds xu 0.15 to 0.24 V above the gain device's trip while VIN is far from the threshold (run G), so
 xu swings a fraction of a volt, not a volt, when VIN crosses. The clamp's gate comes from a replica
 of the gain device at its trip stacked on a replica of the clamp at ten times its width, so the
-clamp carries about 1 nA at the trip and moves the threshold by 2 to 7 mV. Past the trip the gain
+clamp carries about 1 nA at the trip and moves the threshold by 2 to 7 mV (run G). Past the trip the gain
 device's current grows exponentially, so zu rises fast on the edge that matters. The clamp drains
 into the tail, so a detector draws its tail current and no more.
 
@@ -24,11 +24,11 @@ Each threshold node carries 15 MIM units of 6 x 6 um to VREF and one kick unit. 
 threshold is live, the node is held at VREF through a transmission gate and its kick plate sits at
 AVSS (th) or VREF (tl). When the node becomes live the gate opens, and one delay later the kick plate
 moves by VREF, so th = VREF + delta and tl = VREF - delta. The kick comes well before VIN can reach
-the new threshold: after a flip VIN must travel twice delta, which takes at least 5 us at the loop's
-steepest slope. The refresh gates are driven one and two gates after the latch, so the latch's own
+the new threshold: after a flip VIN must travel twice delta, which takes at least 4.5 us at the
+loop's steepest slope. The refresh gates are driven one and two gates after the latch, so the latch's own
 swing couples into VREF and not into a floating node.
 
-Further details that each fix a failure seen in simulation:
+Further details each fix a failure seen in the scratch runs of run G, as the table below gives.
 
 | part | what it prevents |
 |---|---|
@@ -49,7 +49,7 @@ mV for one unit in sixteen less the node's own wiring and gate capacitance. What
 temperature is the clamp's early trip, 2 to 7 mV, and the lag.
 
 The delta settings are given in the table below. The 10 mV setting uses a 2 x 2 um unit on each
-threshold node, about 11 mV by the area ratio; it was not simulated (section 8).
+threshold node, about 11 mV as estimated from the area ratio; it was not simulated (section 8).
 
 | DSEL1 | DSEL0 | delta |
 |---|---|---|
@@ -153,3 +153,6 @@ and the coupling of th and tl are in the comparator layout note.
 - E: `make layout && signoff run signoff/channel.toml --only drc,lvs,pex -j 8 -v`, 2026-12-22.
 - F: `signoff run signoff/channel.toml -j 8`, 2026-12-22, on the committed sources: 1018 s on 8 cores,
   111.5 CPU-minutes.
+- G: scratch ngspice decks, not committed, 2026-12-21 and 22: a DC sweep of one detector with the
+  clamp-gate replica and `bias` (VIN against th = 1.6 V) at the 17 corners, and the comparator bench
+  with more nodes written, on the schematic and on extracted netlists of earlier layouts.
