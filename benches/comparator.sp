@@ -1,4 +1,4 @@
-* comparator: delta_pos and delta_neg at the 100 mV setting, on a slow ramp and at the loop's slopes with the decision sampled at CLK (architecture, sections 3 to 5 and 9; design review L5, O1, B2).
+* comparator: delta_pos and delta_neg on a slow ramp and at the loop's slopes, decided at CLK
 * bias + comparator + sampler. Three runs, each opening with a settling sweep (the threshold node may start
 * anywhere): the slow triangle, then one probe ramp per slope and sense; a search at s1 = I_ref/C; one at
 * s2 = (I_ref + 100 nA)/C. Waveforms and a manifest go to the run folder; the post script prints the figures.

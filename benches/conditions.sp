@@ -1,5 +1,7 @@
-* Conditions every bench shares (architecture, section 4): one place for VREF, the master
-* current, the range's codes, N, P and the window V_sw from the swing sum.
+* ------------------------------------------------------------------------------------------------
+* conditions.sp: conditions every bench shares
+* ------------------------------------------------------------------------------------------------
+* One place for VREF, the master current, the range's codes, N, P and the window V_sw.
 * A line marked PLANNING holds a value whose block does not exist yet; it is replaced when
 * that block is built and measured. Included by every bench with .include.
 
@@ -45,7 +47,7 @@
 * isolates it. The integrator bench judges the gain over this same window.
 .param v_sw       = {max(v_sum, 0.85)}
 
-* Electrode model (architecture, section 5; design review L1): pad capacitance at IIN, then the
+* Electrode model: pad capacitance at IIN, then the
 * solution resistance in series with the double layer C_dl in parallel with R_ct; VREF is driven
 * through r_vref from an ideal source.
 .param c_pad = 2p

@@ -1,4 +1,4 @@
-* cap_bank: 3-bit bank of cap_mim_m3_1 units with its select switches (architecture, sections 2, 4 and 9).
+* cap_bank: 3-bit bank of cap_mim_m3_1 units with its select switches.
 * One unit size: base unit always on, bit k adds 2^k units, so CAP = 7 is the largest setting (8 units).
 * MIM top plate first: TOP to the summing node, BOT to the OTA output. CAPk is 0/AVDD logic.
 * Unit 20 um square: 8 units x 400 um2 x 1.78 fF/um2 = 5.70 pF at low MIM C. The loop slopes (I_ref + I_in)/C

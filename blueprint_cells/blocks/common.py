@@ -156,7 +156,6 @@ def nearest_first(units, weights):
     Only for rows whose order carries no matching, as a row of logic. A unit's length is estimated
     from its diffusion (l + 0.58 um, as the generators draw), not read from Magic.
     """
-    from dataclasses import replace
     from itertools import permutations
     def cost(row):
         reach, x = {}, 0.0
@@ -173,7 +172,7 @@ def nearest_first(units, weights):
         while again:
             again = False
             for i, u in enumerate(row):
-                trial = row[:i] + [replace(u, left=u.right, right=u.left)] + row[i + 1:]
+                trial = row[:i] + [swapped(u)] + row[i + 1:]
                 if cost(trial) < best - 1e-9:
                     row, best, again = trial, cost(trial), True
         return row
@@ -209,10 +208,15 @@ def folded(units, count):
     return rows
 
 
+def swapped(unit):
+    """A unit turned source for drain."""
+    from dataclasses import replace
+    return replace(unit, left=unit.right, right=unit.left)
+
+
 def turned(rows):
     """Rows with every unit turned source for drain, all alike, so a pair keeps its matching."""
-    from dataclasses import replace
-    return [[replace(u, left=u.right, right=u.left) for u in row] for row in rows]
+    return [[swapped(u) for u in row] for row in rows]
 
 
 def header(sch, what):
