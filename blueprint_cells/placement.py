@@ -5,6 +5,7 @@ import klayout.db as db
 
 from . import layout as lo
 from . import tech
+from .groups import draw_into
 from .tech import dbu
 
 SIDES        = ("left", "right")
@@ -182,7 +183,7 @@ def plan_bridges(name, links, heights, mims, span):
         heights_in.setdefault(channel, []).extend(y for ys in nets.values() for y in ys)
     placed = []
     for net, (left, left_part), (right, right_part) in links:
-        # Own tracks too: their via1 at the spine would merge with the bridge's.
+        # Own tracks too, since their via1 at the spine would merge with the bridge's.
         blocked = [(y - m2_keep, y + m2_keep) for channel in {left, right} for y in heights_in.get(channel, [])]
         blocked += [(y - m3_keep, y + m3_keep) for a, b, y in placed if a <= right and b >= left]
         blocked += [(box.bottom - m3_keep, box.top + m3_keep) for column, box in mims if left <= column < right]
@@ -202,7 +203,7 @@ def plan_bridges(name, links, heights, mims, span):
 # ---------------------------------------------------------------- columns
 
 def columns(name, placement, ports, header=(), dummies=False, short=(), apart=(), shields=()):
-    """Draw columns of groups side by side in one new cell; returns lo.Built as lo.stack does.
+    """Draw columns of groups side by side in one new cell; returns lo.Built as groups.stack does.
 
     placement lists columns left to right, each a list of (group, side) pairs bottom to top, and of
     spaces in um where a column should leave room. A group's tracks leave on the side it faces into
@@ -220,9 +221,9 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
     subcells = {}
     for group in groups:
         subcells[group.name] = layout.create_cell(f"{name}__{group.name}")
-        lo.draw_into(subcells[group.name], group, 0, 0)
+        draw_into(subcells[group.name], group, 0, 0)
 
-    # Heights: each column stacked from zero as lo.stack stacks
+    # Heights of each column, stacked from zero as groups.stack stacks
     lift, mims = {}, []
     for column, entries in enumerate(placement):
         y = 0
@@ -241,7 +242,8 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
     span = (min(g.box.bottom + lift[g.name] for g in groups) - beyond,
             max(g.box.top + lift[g.name] for g in groups) + beyond)
 
-    # Track heights in each channel by the side they enter from; channel k lies left of column k
+    # Track heights in each channel by the side they enter from
+    # Channel k lies left of column k.
     entering = {}
     for column, entries in enumerate(placement):
         for group, side in entries:
@@ -254,7 +256,7 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
         raise lo.LayoutError(f"{name}: ports with no wire: {', '.join(missing)}")
     local = {net for net in nets if net not in ports and sum(len(found.get(net, [])) for found in entering.values()) == 1}
 
-    # Spines of each channel: left-only, shared and right-only, with their heights
+    # Left-only, shared and right-only spines of each channel, with their heights
     channels = max(channel for channel, _ in entering) + 1
     rules, heights = {}, {}
     for channel in range(channels):
@@ -276,14 +278,14 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
         links += [(net, a, b) for a, b in zip(spines, spines[1:])]
     bridges = plan_bridges(name, links, heights, mims, span)
 
-    # Slots: left-only and shared nets from the left face, right-only nets from the right face
+    # Slots of left-only and shared nets from the left face, right-only nets from the right face
     left_slots, right_slots = {}, {}
     for channel in range(channels):
         spans = lambda part: {net: (min(ys), max(ys)) for net, ys in heights.get((channel, part), {}).items()}
         left_slots[channel] = plan_left_slots(spans("left") | spans("both"), rules[channel], short, apart, shields)
         right_slots[channel] = plan_slots(spans("right"), short, apart, shields)
 
-    # Face lines: channel widths from the slots, columns at least GROUP_SPACE apart
+    # Face lines, the channels as wide as their slots, columns at least GROUP_SPACE apart
     face, pitch = dbu(lo.FACE_GAP), dbu(tech.SPINE_PITCH)
     widths = [max(g.box.right for g, _ in entries) for entries in placement]
     def overhang(entries, width):
@@ -308,7 +310,8 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
         for net, slot in right_slots[channel][0].items():
             spine_x[(channel, "right", net)] = face_right - pitch * (slot + 1)
 
-    # Groups placed, a group facing right mirrored about its own left ring edge; tracks to spines
+    # Groups placed and their tracks run to the spines
+    # A group facing right is mirrored about its own left ring edge.
     track_w = dbu(tech.TRACK_W)
     for column, entries in enumerate(placement):
         for group, side in entries:
@@ -330,17 +333,16 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
             where = {t.net: spine_x.get((channel, "both", t.net), spine_x.get((channel, part, t.net))) for t in runs}
             lo.track_runs(cell, runs, where, side)
 
-    # Bridges: via stacks on the spines, met3 between them
-    from .primitives.mim_array import via2  # here, since mim_array draws with this module
+    # Bridges of met3 between via stacks on the spines
     bridge_w = dbu(BRIDGE_W)
     for (net, (left, left_part), (right, right_part)), y in bridges:
         ends = spine_x[(left, left_part, net)], spine_x[(right, right_part, net)]
         for x in ends:
             lo.via1(cell, x, y)
-            via2(cell, x, y)
+            lo.via2(cell, x, y)
         lo.rect(cell, "met3", db.Box(min(ends), y - bridge_w // 2, max(ends), y - bridge_w // 2 + bridge_w))
 
-    # Spines over their tracks and bridges; port labels on the leftmost spine
+    # Spines over their tracks and bridges, port labels on the leftmost spine
     for (channel, part), found in heights.items():
         for net, ys in found.items():
             lo.spine(cell, spine_x[(channel, part, net)], ys)

@@ -5,8 +5,8 @@ import klayout.db as db
 import pytest
 
 from blueprint_cells import layout as lo
-from blueprint_cells import netlist, placement, tech
-from blueprint_cells.primitives import cc_pair, guard_ring, mim_array, mirror
+from blueprint_cells import netlist, placement, standalone, tech
+from blueprint_cells.primitives import cc_pair, mim_array, mirror
 
 from helpers import label_on_metal, labels, region, ring_holes
 
@@ -18,7 +18,7 @@ def devices(built, name):
 # ---------------------------------------------------------------- common-centroid pair
 
 def test_cc_pair_ports_netlist_and_ring():
-    built = cc_pair.cc_pair("pfet", 2.0, 4.0, 4, "INP", "INN", "DL", "DR", "TAIL")
+    built = standalone.cc_pair("pfet", 2.0, 4.0, 4, "INP", "INN", "DL", "DR", "TAIL")
     found = labels(built.cell)
     assert set(found) == {"INP", "INN", "DL", "DR", "TAIL"}
     assert all(label_on_metal(built.cell, text) for text in found)
@@ -44,19 +44,19 @@ def test_cc_pair_is_common_centroid():
 @pytest.mark.parametrize("m", [0, 1, 3, 18, 2.0])
 def test_cc_pair_refuses_unit_counts(no_magic, m):
     with pytest.raises(ValueError):
-        cc_pair.cc_pair("pfet", 2.0, 4.0, m)
+        standalone.cc_pair("pfet", 2.0, 4.0, m)
 
 
 @pytest.mark.parametrize("kw", [dict(w=0.415), dict(l=0.495), dict(w=20.005), dict(gate_b="GA"), dict(drain_b="DA"), dict(source="")])
 def test_cc_pair_refuses_bad_parameters(no_magic, kw):
     with pytest.raises(ValueError):
-        cc_pair.cc_pair(**({"kind": "pfet"} | kw))
+        standalone.cc_pair(**({"kind": "pfet"} | kw))
 
 
 # ---------------------------------------------------------------- cascoded mirror
 
 def test_mirror_ports_netlist_dummies():
-    built = mirror.mirror_casc("nfet", 2.0, 4.0, 2.0, 2.0, [("IN", 1), ("OUT", 3)], gate="IN", cascode_gate="VC")
+    built = standalone.mirror_casc("nfet", 2.0, 4.0, 2.0, 2.0, [("IN", 1), ("OUT", 3)], gate="IN", cascode_gate="VC")
     assert set(labels(built.cell)) == {"IN", "VC", "VSS", "OUT"}
     devs = devices(built, "mirror_casc")
     total = netlist.totals(devs)
@@ -83,20 +83,20 @@ def test_mirror_spreads_branches_about_the_centre():
 @pytest.mark.parametrize("branches", [[], [("A", 0)], [("A", 33)], [("A", 30), ("B", 19)], [("A", 1), ("A", 1)], [("", 1)]])
 def test_mirror_refuses_bad_branches(no_magic, branches):
     with pytest.raises(ValueError):
-        mirror.mirror_casc("nfet", branches=branches)
+        standalone.mirror_casc("nfet", branches=branches)
 
 
 @pytest.mark.parametrize("kw", [dict(w=0.415), dict(lc=0.495), dict(wc=20.005), dict(kind="nokit"), dict(cascode_gate="")])
 def test_mirror_refuses_bad_parameters(no_magic, kw):
     with pytest.raises(ValueError):
-        mirror.mirror_casc(**kw)
+        standalone.mirror_casc(**kw)
 
 
 # ---------------------------------------------------------------- guard rings
 
 @pytest.mark.parametrize("kind,implant,well", [("n", "nsdm", True), ("p", "psdm", False)])
 def test_ring_is_closed_and_typed(kind, implant, well):
-    built = guard_ring.guard_ring(kind, 8.0, 6.0)
+    built = standalone.guard_ring(kind, 8.0, 6.0)
     (ring, holes), = ring_holes(built.cell)
     assert len(holes) == 1
     assert (region(built.cell, implant) & region(built.cell, "tap")).area() == region(built.cell, "tap").area()
@@ -107,13 +107,13 @@ def test_ring_is_closed_and_typed(kind, implant, well):
 @pytest.mark.parametrize("kw", [dict(kind="x"), dict(width=1.575), dict(height=500.005), dict(width=8.0001)])
 def test_ring_refuses_bad_parameters(kw):
     with pytest.raises(ValueError):
-        guard_ring.guard_ring(**({"kind": "p"} | kw))
+        standalone.guard_ring(**({"kind": "p"} | kw))
 
 
 # ---------------------------------------------------------------- MIM unit array
 
 def test_mim_array_ports_netlist_dummy_ring():
-    built = mim_array.mim_array(4.0, [("BOT", 1), ("B0", 1), ("B1", 2)], "TOP", "VSS", cols=2)
+    built = standalone.mim_array(4.0, [("BOT", 1), ("B0", 1), ("B1", 2)], "TOP", "VSS", cols=2)
     assert set(labels(built.cell)) == {"TOP", "BOT", "B0", "B1", "VSS"}
     assert all(label_on_metal(built.cell, t) for t in ("TOP", "BOT", "B0", "B1", "VSS"))
     devs = devices(built, "mim_array")
@@ -138,7 +138,7 @@ def test_mim_assignment_is_centred_and_point_symmetric():
                                 dict(top="VSS"), dict(dummy=""), dict(cols=17), dict(cols=0)])
 def test_mim_array_refuses_bad_parameters(no_magic, kw):
     with pytest.raises(ValueError):
-        mim_array.mim_array(**({"w": 4.0} | kw))
+        standalone.mim_array(**({"w": 4.0} | kw))
 
 
 def test_cc_pair_dummies_tied_to_a_chosen_net():

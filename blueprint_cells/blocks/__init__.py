@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------------------------
 from functools import partial
 
-from .. import layout as lo
 from .. import placement
+from ..groups import stack
 from . import bias, cap_bank, comparator, integrator, integrator_ota, sampler
 from .common import groups_of, header
 
@@ -21,7 +21,7 @@ def build(name, schematic=None):
     if hasattr(module, "arrange"):
         return placement.columns(name, module.arrange(groups), sch.ports, header(sch, module.WHAT), short=module.SHORT,
                                  apart=getattr(module, "APART", ()), shields=getattr(module, "SHIELDS", ()))
-    return lo.stack(name, groups, sch.ports, header(sch, module.WHAT))
+    return stack(name, groups, sch.ports, header(sch, module.WHAT))
 
 
 BLOCKS = {name: partial(build, name) for name in MODULES}

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------------------------
 # common.py: groups of a block read from its schematic
 # ------------------------------------------------------------------------------------------------
+from dataclasses import replace
+from itertools import permutations
 from pathlib import Path
 
 from .. import layout as lo
 from .. import netlist, tech
 from ..magic import root
-from ..primitives import cc_pair, mirror
+from ..primitives import cc_pair, mim_array, mirror
 
 KIND_OF = {model: kind for kind, model in tech.MODELS.items()}
 
@@ -89,7 +91,6 @@ def groups_of(name, plans, path=None):
 
 def mim_of(sch, prefix, names, dummy, cols=None):
     """Rows of a MIM array from its units: one shared top plate, a branch per bottom-plate net."""
-    from ..primitives import mim_array
     devs = [sch.take(n) for n in names]
     sizes = {(d["w"], d["l"]) for d in devs}
     tops = {d["t"] for d in devs}
@@ -156,7 +157,6 @@ def nearest_first(units, weights):
     Only for rows whose order carries no matching, as a row of logic. A unit's length is estimated
     from its diffusion (l + 0.58 um, as the generators draw), not read from Magic.
     """
-    from itertools import permutations
     def cost(row):
         reach, x = {}, 0.0
         for u in row:
@@ -178,7 +178,7 @@ def nearest_first(units, weights):
         return row
     if len(units) <= 6:
         return min((turned(order) for order in permutations(units)), key=cost)
-    # Longer rows: moves of one unit to another place, from the given order.
+    # Longer rows, moving one unit at a time from the given order
     row = turned(units)
     again = True
     while again:
@@ -210,7 +210,6 @@ def folded(units, count):
 
 def swapped(unit):
     """A unit turned source for drain."""
-    from dataclasses import replace
     return replace(unit, left=unit.right, right=unit.left)
 
 

@@ -1,11 +1,6 @@
-"""MIM unit array with a dummy ring (architecture, section 6): cap_mim_m3_1 units from Magic's generator.
-
-All units of the array share the top plate net (capm/met4); bottom plates (met3) are joined per branch.
-Active units fill the inner grid, the largest branch nearest the centre, each branch's units placed
-point-symmetric about the centre where their count allows; a ring of dummy units (both plates tied to
-the dummy net) surrounds them. Below each unit row run its met2 tracks and a met4 strap of the top
-plates; a bottom plate reaches its track through via2, met2, via1 and a met1 stub, as transistors do.
-"""
+# ------------------------------------------------------------------------------------------------
+# mim_array.py: MIM unit array inside a ring of dummy units
+# ------------------------------------------------------------------------------------------------
 import math
 
 import klayout.db as db
@@ -16,7 +11,11 @@ from ..tech import dbu
 
 
 def assign(branches, rows, cols):
-    """{(row, col): branch} of the active grid: largest branch first, pairs point-symmetric about the centre."""
+    """{(row, col): branch} of the active grid: largest branch first, pairs point-symmetric about the centre.
+
+    The largest branch sits nearest the centre. A branch's units go point-symmetric about the centre
+    in pairs, and an odd unit takes the nearest free place.
+    """
     total = sum(count for _, count in branches)
     if total > rows * cols:
         raise ValueError(f"mim array: {total} units do not fit {rows} x {cols}")
@@ -46,7 +45,8 @@ def mim_rows(prefix, w, branches, top, dummy, cols=None):
     """The logical description: rows of mim units (dummy ring included), bottom row first.
 
     branches is [(bottom net, units)]. A unit is lo.Unit(kind "mim", w=l=side, left=top net,
-    right=bottom net); dummies carry the dummy net on both plates.
+    right=bottom net); dummies carry the dummy net on both plates. All active units share the top
+    plate, and a ring of dummy units surrounds them.
     """
     if not branches:
         raise ValueError("mim array: no branch")
@@ -94,22 +94,12 @@ def _unit_geometry(unit_cell):
     return bottom, capm, tops[0], strips[0]
 
 
-def via2(cell, x, y):
-    rect = lo.rect
-    rect(cell, "via2", lo.centred(x, y, dbu(tech.VIA2), dbu(tech.VIA2)))
-    rect(cell, "met2", lo.centred(x, y, dbu(tech.VIA2_PAD), dbu(tech.VIA2_PAD)))
-    rect(cell, "met3", lo.centred(x, y, dbu(tech.VIA2_PAD), dbu(tech.VIA2_PAD)))
-
-
-def via3(cell, x, y):
-    rect = lo.rect
-    rect(cell, "via3", lo.centred(x, y, dbu(tech.VIA3), dbu(tech.VIA3)))
-    rect(cell, "met3", lo.centred(x, y, dbu(tech.M3_ISLAND), dbu(tech.M3_ISLAND)))  # met3.6: 0.24 um2 at least
-    rect(cell, "met4", lo.centred(x, y, dbu(tech.VIA3_PAD), dbu(tech.VIA3_PAD)))
-
-
 def draw_mim(cell, group, x0, y0):
-    """Draw a mim group (rows from mim_rows) with its lower-left corner at x0, y0 (dbu)."""
+    """Draw a mim group (rows from mim_rows) with its lower-left corner at x0, y0 (dbu).
+
+    Below each unit row run its met2 tracks, one per bottom-plate net, and a met4 strap of the top
+    plates. A bottom plate reaches its track through via2, met2, via1 and a met1 stub.
+    """
     layout = cell.layout()
     first = group.rows[0][0]
     unit = magic.load_device(layout, "mim", first.w, first.l)
@@ -131,10 +121,10 @@ def draw_mim(cell, group, x0, y0):
             trans = db.Trans(db.Vector(dx, dy))
             cell.insert(db.CellInstArray(unit.cell_index(), trans))
             b, t, s = trans * bottom, trans * top_plate, trans * strip
-            # Bottom plate: via2 and via1 side by side under the strip, a met1 stub down to the track.
+            # Bottom plate to its track, via2 and via1 side by side under the strip, then a met1 stub
             sx = s.center().x
             vy = b.bottom + dbu(0.45)
-            via2(cell, sx, vy + dbu(0.5))
+            lo.via2(cell, sx, vy + dbu(0.5))
             lo.rect(cell, "met2", db.Box(sx - dbu(tech.VIA2_PAD) // 2, vy - dbu(tech.PAD_Y) // 2, sx + dbu(tech.VIA2_PAD) // 2, vy + dbu(0.5) + dbu(tech.VIA2_PAD) // 2))
             lo.via1(cell, sx, vy)
             ty = track_y[u.right]
@@ -142,7 +132,7 @@ def draw_mim(cell, group, x0, y0):
             lo.via1(cell, sx, ty)
             spans.setdefault(u.right, []).append(sx)
             if u.dummy:
-                # Both plates on the dummy net: the top plate joins the bottom plate's strip.
+                # Dummy with the top plate joined to the bottom plate's strip
                 lo.rect(cell, "met4", db.Box(t.right - 1, t.bottom, s.left + 1, t.top))
             else:
                 cx = t.center().x
@@ -153,21 +143,10 @@ def draw_mim(cell, group, x0, y0):
             sx = left_x - dbu(1.0)
             right = left_x + (len(row) - 1) * pitch_x + bottom.width()
             lo.rect(cell, "met4", db.Box(sx - dbu(tech.VIA3_PAD) // 2, strap_y - strap // 2, right, strap_y + strap // 2))
-            via3(cell, sx, strap_y)
-            via2(cell, sx, strap_y)
+            lo.via3(cell, sx, strap_y)
+            lo.via2(cell, sx, strap_y)
             tracks.append(lo.Track(row[[u.dummy for u in row].index(False)].left, strap_y, sx, sx))
         y += bottom.height() + dbu(0.8)
     group.tracks = tracks
     group.box = db.Box(x0, y0, left_x + len(group.rows[0]) * pitch_x, y)
     return group
-
-
-def mim_array(w=11.5, branches=(("B0", 1), ("B1", 2)), top="TOP", dummy="VSS", cols=None, name="mim_array"):
-    """A MIM unit array with its dummy ring: the cell with labelled ports and its netlist."""
-    rows = mim_rows("x", w, list(branches), top, dummy, cols)
-    group = lo.Group(name, "mim", rows, dummy)
-    ports = [top] + [b for b, _ in branches] + [dummy]
-    header = [f"{name}: cap_mim_m3_1 units {w:g} x {w:g} um, branches " + ", ".join(f"{b} x{c}" for b, c in branches)
-              + f", dummy ring on {dummy}",
-              "generated by blueprint_cells.primitives.mim_array from the description that draws its layout"]
-    return lo.stack(name, [group], ports, header, dummies=True)

@@ -29,9 +29,12 @@ pair, in the single hole of a closed tap ring of its type; its two planted fault
 and the pending list.
 
 ## Layout
+The table gives each folder of the project. The modules of blueprint_cells/ are named in import
+order, each importing only modules named before it.
+
 | folder | what |
 |---|---|
-| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), layout.py (rows, tracks, spines, labels), placement.py (groups in columns around shared channels), netlist.py, rings.py (ring check), primitives/, blocks/ (layout plans read from the schematics), benches/ (post scripts) |
+| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), netlist.py, layout.py (group descriptions, vias, tracks, spines, labels), primitives/ (guard ring, MIM array, pair and mirror rows), groups.py (groups drawn in their rings, one column), placement.py (groups in columns around shared channels), standalone.py (each primitive as a cell of its own), blocks/ (layout plans read from the schematics), build.py, rings.py (ring check), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
 | signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), their implementation file channel.cells.toml, the locked limits, pending |

@@ -17,7 +17,7 @@ between them. A net wired by a single track takes no spine at all.
 The spine of a net in the plan's APART (th and tl) has only a spine of a net in SHIELDS (VREF and
 AVSS), or an empty slot, on each side wherever their heights overlap. A group may name nets whose
 tracks come first in each of its rows, bottom up. Each input pair uses this to run its AVSS gate
-track between VIN and its threshold node. `layout.stack`, the single column of the other blocks, is
+track between VIN and its threshold node. `groups.stack`, the single column of the other blocks, is
 unchanged, and those blocks build to the same shapes as before.
 
 ## 2. Groups
@@ -109,7 +109,7 @@ to both nodes. That covers q, qb, sb, rb, d, db, dl, dn, gu, hd, gj, hj, sn and 
 | VREF | 65.83 | 69.25 |
 | AVSS | 34.08 | 32.80 |
 
-The MIM array of one threshold node, drawn alone by `mim_array.mim_array(6.0, [("VREF", 15), ("ku",
+The MIM array of one threshold node, drawn alone by `standalone.mim_array(6.0, [("VREF", 15), ("ku",
 1)], "th", "AVSS", cols=4)` and extracted by Magic's `extract all` and `ext2spice cthresh 0`, puts
 91.0 fF on its top plate. A 2 um unit in its ring, drawn the same way, puts 3.0 fF. About 20 fF of th
 and 18 fF of tl is therefore wiring between the arrays and the rest of the block.
