@@ -1,25 +1,38 @@
-# blueprint-cells jobs (architecture, section 7): layouts, sign-off, tests.
-PYTHON ?= python3
-SIGNOFF ?= signoff
-BLOCKS := bias integrator_ota cap_bank integrator comparator sampler
+# ------------------------------------------------------------------------------------------------
+# Makefile: blueprint-cells jobs, from install to sign-off
+# ------------------------------------------------------------------------------------------------
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler
+INSTALLED := build/.installed
 
 .PHONY: layout signoff signoff-pre test check-rings
 
-# Every block's layout from the library, into build/gds/.
+# Python packages of pyproject.toml
+# Installed again only when pyproject.toml changes. layout and check-rings do not depend on it,
+# because the sign-off's faults run them in a patched copy, and an editable install made there
+# would point the machine's package at that copy.
+$(INSTALLED): pyproject.toml
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -e .
+	@mkdir -p $(dir $@)
+	@touch $@
+
+# Every block's layout, into build/gds/
 layout:
 	$(PYTHON) -m blueprint_cells.build $(BLOCKS)
 
-# The main job: layouts, then the post-extraction sign-off.
-signoff: layout
+# Main job, the layouts and then the post-extraction sign-off
+signoff: $(INSTALLED) layout
 	$(SIGNOFF) run signoff/channel.toml
 
-# The pre-extraction run: every row judged on the schematics.
-signoff-pre:
+# Pre-extraction sign-off, every row judged on the schematics
+signoff-pre: $(INSTALLED)
 	$(SIGNOFF) run signoff/channel_pre.toml
 
-# Each protected group (the integrator's input pair) in the single hole of a closed ring of its type.
+# Each protected group in the single hole of a closed ring of its type
 check-rings: layout
 	$(PYTHON) -m blueprint_cells.rings build/gds
 
-test:
+# Tests
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -11,17 +11,20 @@ own SKY130 designs.
 
 ## What it needs
 - Magic 8.3 with the sky130A kit under `$PDK_ROOT` (device geometry comes from the kit's generators),
-  KLayout's Python module, ngspice 45, netgen, GNU make, Python 3.11.
+  ngspice 45, netgen, GNU make, Python 3.11 with pip.
 - **`signoff`**, the sign-off command this project is judged by. Only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is listed in `signoff/pending`,
   and `SIGNOFF FAIL` or `SIGNOFF ERROR` is a failure.
 
 ## Use
-On a fresh machine, from the project's root:
+On a fresh machine, these two commands from the project's root are all that is needed.
 
-    python3 -m pip install -e .   # numpy, scipy, optuna, pytest, klayout
-    make signoff                  # builds every layout, then signs off: the main job
-    make test                     # the tests
+    make signoff    # builds every layout, then signs off (the main job)
+    make test       # the tests
+
+Each installs the project's Python packages (numpy, scipy, optuna, pytest, klayout) with
+`pip install -e .` the first time it runs, and again whenever pyproject.toml changes. The stamp
+build/.installed records the install.
 
 Other jobs: `make layout` (layouts only, into build/gds/), `make signoff-pre` (signoff/channel_pre.toml: every row of the locked
 channel_pre.limits.toml judged on the schematics, before extraction), `make check-rings` (each protected group, today the integrator's input
