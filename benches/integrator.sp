@@ -1,15 +1,19 @@
-* integrator: open-loop DC gain of bias + integrator_ota over the window VREF +/- V_sw
-* (architecture, sections 3 to 5; design review O3, O4). Prints gain_db, the lowest over the window.
+* integrator: open-loop gain and supply currents of bias and OTA
 .include conditions.sp
 .options reltol=1e-5 abstol=1e-15
 .csparam vref_c = {vref}
 .csparam vsw_c = {v_sw}
 
-vdd avdd 0 {vdd}
-* Master current from AVDD into IBIAS; every gate of the OTA comes from the bias cell.
-ib avdd ibias {ibias}
-xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
-xdut avdd 0 inp inn out vbp vcp vcn vbn integrator_ota
+* Supplies, one per block
+* Each block has its own AVDD source so that its current is measured apart. The master current
+* comes from the bias cell's source, so i_bias_na counts it.
+vdd_ota  avdd_ota  0 {vdd}
+vdd_bias avdd_bias 0 {vdd}
+ib avdd_bias ibias {ibias}
+
+* Blocks
+xbias avdd_bias 0 ibias vbp vcp vcn vbn vbnc vbpc bias
+xdut  avdd_ota  0 inp inn out vbp vcp vcn vbn integrator_ota
 * INP sits at VREF and carries the AC stimulus.
 vinp inp 0 dc {vref} ac 1
 * Servo: DC feedback through a huge L holds v(out) = target; the huge C grounds INN for AC.
@@ -25,6 +29,11 @@ let npts = 21
 let gmin = 1e9
 let vmin = 0
 let miss = 0
+let kmid = (npts - 1)/2
+let miss_mid = 0
+let i_ota_mid = 0
+let i_bias_mid = 0
+let out_mid = 0
 let k = 0
 while k < npts
   let vt = vref_c - vsw_c + 2*vsw_c*k/(npts - 1)
@@ -32,6 +41,10 @@ while k < npts
   alter vshift dc = sh
   op
   set vo_s = $&v(out)
+  let i_ota_pt = -1e9*i(vdd_ota)
+  let i_bias_pt = -1e9*i(vdd_bias)
+  set i_ota_s = $&i_ota_pt
+  set i_bias_s = $&i_bias_pt
   ac lin 1 0.01 0.01
   let g = db(mag(v(out)/v(inp)))
   set g_s = $&g
@@ -44,6 +57,15 @@ while k < npts
   if abs(vo - vt) > 2e-3
     echo ERROR servo missed target $&vt, out at $&vo
     let miss = miss + 1
+  end
+  * Currents at the middle point, where the target is VREF itself.
+  if k = kmid
+    let i_ota_mid = $i_ota_s
+    let i_bias_mid = $i_bias_s
+    let out_mid = vo
+    if abs(vo - vt) > 2e-3
+      let miss_mid = 1
+    end
   end
   if gg < gmin
     let gmin = gg
@@ -62,6 +84,15 @@ if miss > 0
 else
   echo gain_db = $&gmin
   echo out_at_min = $&vmin
+end
+
+* Supply currents at out = VREF
+if miss_mid > 0
+  echo ERROR output off VREF at the middle point: currents not judged
+else
+  echo i_ota_na = $&i_ota_mid
+  echo i_bias_na = $&i_bias_mid
+  echo out_at_currents = $&out_mid
 end
 .endc
 .end

@@ -42,6 +42,9 @@ let i_ota_na = id_tail_na + 1e9*abs(@m.xdut.xload_l.msky130_fd_pr__pfet_g5v0d10v
 let id_vbp_na = 1e9*abs(@m.xbias.xbp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let id_vcn_na = 1e9*abs(@m.xbias.xcn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let id_vcp_na = 1e9*abs(@m.xbias.xcp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let id_vbnc_na = 1e9*abs(@m.xbias.xbnc.msky130_fd_pr__nfet_g5v0d10v5[id])
+let id_vbpc_na = 1e9*abs(@m.xbias.xbpc.msky130_fd_pr__pfet_g5v0d10v5[id])
+let id_master_na = 1e9*abs(@m.xbias.xmaster.msky130_fd_pr__nfet_g5v0d10v5[id])
 * The master comes from AVDD through ib, so it is counted in i(vdd).
 let i_avdd_na = -1e9*i(vdd)
 let i_bias_na = i_avdd_na - i_ota_na
@@ -61,7 +64,7 @@ let gain_db_hand = 20*log10(gm_in*r_out)
 print gm_in gds_in gds_sink gm_casc_n gmbs_casc_n gds_casc_n gm_casc_p gmbs_casc_p gds_casc_p gds_load
 print r_n r_p r_out gain_db_hand
 print id_tail_na id_in_na id_sink_na id_casc_na i_ota_na
-print id_vbp_na id_vcn_na id_vcp_na i_bias_na i_avdd_na
+print id_master_na id_vbp_na id_vcn_na id_vcp_na id_vbnc_na id_vbpc_na i_bias_na i_avdd_na
 print vout vfold vsd_load vsd_tail vcn vcp vibias
 ac lin 1 0.01 0.01
 let gain_db_op = db(mag(v(out)/v(inp)))

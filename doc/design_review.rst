@@ -293,9 +293,12 @@ The table below lists every finding with its case, severity, fix and cover.
      - The split follows the built figures. It gives the OTA 700 nA, the bias 150 nA, the
        comparator and sampler 250 nA, the references 160 nA and the buffer 190 nA. Each block
        bench prints its current against its target at every corner.
-     - The OTA draws 666 nA at tt against its 700 nA target (integrator_ota and bias design
-       note, section 4, run B). Each block bench's current at every corner comes with issue 8,
-       and supply_current with issue 11.
+     - The integrator bench prints i_ota_na and i_bias_na at every corner, and the stretch rows
+       i_ota and i_bias judge them in the post-extraction run. The OTA meets 700 nA at all 17
+       corners, 679.4 nA at most. The bias misses 150 nA at all 17, 370.1 nA at most, and stands
+       in the pending list (integrator_ota and bias design note, section 4, run E). The row
+       i_comparator waits for the comparator bench's figure. The references' and the buffer's
+       rows come with their blocks, and supply_current with issue 11.
    * - R3
      - The gain fault asks for a device the kit lacks
      - A tenth of a 4 um wide device is under the 0.42 um minimum width of both thick-oxide

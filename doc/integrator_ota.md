@@ -1,9 +1,12 @@
 # integrator_ota and bias: design
 
 The integrator's amplifier and the bias that feeds it (architecture, sections 2, 5, 9 and 11;
-design review O3, O4, B2). Figures before extraction (runs A, B) and after it (run C).
+design review O3, O4, B2). Figures before extraction (runs A, B, F, G) and after it (runs C, D,
+E).
 
 ## 1. Figures
+
+The table below gives each figure with the run that made it.
 
 | figure | value | run |
 |---|---|---|
@@ -14,7 +17,10 @@ design review O3, O4, B2). Figures before extraction (runs A, B) and after it (r
 | drc, lvs, pex of bias and integrator_ota | pass; lvs 8 and 11 devices match (units merged) | C |
 | bias.area_um2 / integrator_ota.area_um2 (drawn) | 3061 / 7401 um2 | C |
 | gain at tt, out = VREF: simulated / from the gm-gds formula of section 6 | 86.83 dB / 87.35 dB | B |
-| AVDD current at tt (OTA + bias, master counted) | 926 nA: OTA 666, bias 260 | B |
+| integrator.i_ota_na after extraction, 17 corners, out = VREF (target 700 nA) | 679.4 nA at sf_3v6_125 (17 values 652.6 to 679.4) | E |
+| integrator.i_bias_na after extraction, 17 corners, master counted (target 150 nA) | 370.1 nA at ff_3v6_125 (17 values 360.6 to 370.1), missed | E |
+| i_ota_na / i_bias_na at tt, after extraction and on the schematics | 666.5 / 365.4 nA | E, F |
+| AVDD current at tt before the bias gained the comparator's branches (OTA + bias, master counted) | 926 nA: OTA 666, bias 260 | B |
 | tail V_SD at tt, out = VREF | 0.87 V | B |
 | V(IBIAS) at tt | 1.79 V | B |
 
@@ -25,6 +31,11 @@ design review O3, O4, B2). Figures before extraction (runs A, B) and after it (r
   the run's whole verdict was OPEN, every other failure on the pending list.
 - D: the same command later on 2026-12-21, once the cap bank had set V_sw to 0.85 V and the bias had
   gained the comparator's two branches (the OTA's four unchanged).
+- E: `signoff sim signoff/channel.toml integrator -j 2 --samples 0` (post-extraction), on layouts from
+  `python3 -m blueprint_cells.build bias integrator_ota`, 2026-12-22. 28 CPU-seconds for 17 corners.
+- F: the same command with `--schematic`, 2026-12-22. 14 CPU-seconds.
+- G: `ngspice -b benches/ota_op.sp` (tt models, 3.3 V, 27 C), 2026-12-22, with the bias's six
+  branches printed.
 
 ## 2. Topology
 
@@ -38,8 +49,12 @@ The bias has no loop. The master current enters a stack of two NMOS diodes: the 
 (xmaster) is VBN; the upper one (xmaster_c) lifts IBIAS one V_GS above it, so that IBIAS and VBN
 are nets of their own without a branch of current. VBP is a PMOS diode fed by an NMOS copy of
 the master. VCN and VCP are long diodes (W/L 1/20) fed by copies of the master: their V_GS exceeds
-the OTA cascodes' by about 0.2 V, which is the sinks' V_DS and the loads' V_SD. Every gate is
-therefore a mirror of the master and there is no zero-current state but the master's own.
+the OTA cascodes' by about 0.2 V, which is the sinks' V_DS and the loads' V_SD. VBNC and VBPC are
+the comparator's own NMOS and PMOS diodes, each fed at 50 nA. Every gate is therefore a mirror of
+the master and there is no zero-current state but the master's own.
+
+The bias draws seven master units with the master itself, 350 nA by hand and 365.4 nA at tt (runs
+E, F), against a target of 150 nA (section 4).
 
 ## 3. Sizes
 
@@ -58,27 +73,65 @@ Units are nf = 1; m counts drawn devices.
 | | xbp_n, xbp | nfet, pfet | 2/4 | 1, 1 | VBP, 50 nA |
 | | xcn_p, xcn | pfet 2/4, nfet 1/20 | | 2, 1 | VCN, 100 nA |
 | | xcp_n, xcp | nfet 2/4, pfet 1/20 | | 1, 1 | VCP, 50 nA |
+| | xbnc_p, xbnc | pfet, nfet | 2/4 | 1, 1 | VBNC, 50 nA |
+| | xbpc_n, xbpc | nfet, pfet | 2/4 | 1, 1 | VBPC, 50 nA |
 
-41 units in integrator_ota (7 + 8 + 14 + 4 + 4 + 4), 9 in bias. Bulks: nfet on AVSS, pfet on AVDD,
+41 units in integrator_ota (7 + 8 + 14 + 4 + 4 + 4), 13 in bias. Bulks: nfet on AVSS, pfet on AVDD,
 except the input pair (on `tail`).
 
-## 4. Current split at tt (run B)
+## 4. Supply currents
 
-| branch | nA | plan (architecture, section 9) |
+In the integrator bench each block has its own AVDD source. The bench prints i_ota_na and
+i_bias_na at the middle point of its sweep, where the servo holds the output at VREF, and prints
+neither if that point misses VREF by more than 2 mV. The bias's source also feeds the 50 nA master
+at IBIAS, so i_bias_na counts it. The stretch rows i_ota and i_bias hold the two figures to their
+targets at every corner, as the table below shows.
+
+| figure | target | after extraction (run E) | schematics (run F) | verdict |
+|---|---|---|---|---|
+| integrator.i_ota_na | 700 nA | 652.6 to 679.4 nA, highest at sf_3v6_125 | 652.6 to 679.9 nA | met at 17 corners |
+| integrator.i_bias_na | 150 nA | 360.6 to 370.1 nA, highest at ff_3v6_125 | 360.6 to 370.4 nA | missed at 17 corners, pending |
+
+The OTA's branches at tt follow (run G, the same as run B).
+
+| branch | nA | plan |
 |---|---|---|
-| tail | 358 | |
+| tail | 358 | 350 |
 | each input device | 179 | |
 | each sink | 333 | 350 (V_DS 0.18 V against the master's 0.77 V) |
 | each cascode branch | 154 | |
 | OTA total (tail + both loads) | 666 | 700 |
-| bias: master 50, VBP 51, VCN 107, VCP 51 | 260 | 250 |
-| AVDD total | 926 | 950 |
 
 Why tail = sink = 350 nA: the OTA's supply current is twice the sink current whatever the tail, and
 its output current is the difference of the pair currents. At 225 nA out (|I_in| + I_ref) the tt
 pair splits (358 + 225)/2 = 292 and 67 nA, so each sink (333 nA) still exceeds the larger pair
 current and the starved cascode branch keeps about 40 nA. A 350 nA tail keeps more of the pair's
 transconductance at that split than 300 nA would (4 I_1 I_2 / I_tail^2 = 0.59 against 0.44).
+
+The bias's current is the master and one copy of it for each diode. The table below sets each
+branch's hand value, its units times 50 nA, beside its current at tt (run G).
+
+| branch | fed by | units | hand (nA) | tt (nA) |
+|---|---|---|---|---|
+| master, VBN | IBIAS | 1 | 50 | 50.0 |
+| VBP | xbp_n | 1 | 50 | 51.5 |
+| VCN | xcn_p | 2 | 100 | 107.1 |
+| VCP | xcp_n | 1 | 50 | 51.4 |
+| VBNC | xbnc_p | 1 | 50 | 53.9 |
+| VBPC | xbpc_n | 1 | 50 | 51.5 |
+| total | | 7 | 350 | 365.4 |
+
+The bench's i_bias_na at tt is 365.4 nA (runs E and F), 4.4 % above the hand sum. Each copy's
+drain sits above the master's V_GS, so it carries a little more than 50 nA a unit. The test of the
+bench's currents against hand sums (H) holds i_bias_na and i_ota_na at tt within 10 % of 350 and
+700 nA, so a factor of 2 either way fails it.
+
+- H: `python3 -m pytest tests/test_currents_hand.py`, which runs the integrator bench on the
+  schematics with the tt models, 2026-12-22.
+
+The bias misses its 150 nA by a factor of 2.5. With the 50 nA master, 150 nA leaves 100 nA for six
+diodes, about a third of a unit each. Each diode's V_GS falls with its current, so the diodes and
+the devices they drive would all need resizing. That is left to a change of its own.
 
 ## 5. Window
 
