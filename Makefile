@@ -6,7 +6,7 @@ SIGNOFF   ?= signoff
 BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler
 INSTALLED := build/.installed
 
-.PHONY: layout signoff signoff-pre test check-rings
+.PHONY: layout signoff signoff-pre mc500 corners test check-rings
 
 # Python packages of pyproject.toml
 # Installed again only when pyproject.toml changes. layout and check-rings do not depend on it,
@@ -28,6 +28,16 @@ signoff: $(INSTALLED) layout
 # Pre-extraction sign-off, every row judged on the schematics
 signoff-pre: $(INSTALLED)
 	$(SIGNOFF) run signoff/channel_pre.toml
+
+# Offline Monte Carlo, 500 samples, after extraction and then on the schematics
+mc500: $(INSTALLED) layout
+	$(SIGNOFF) run signoff/channel_mc.toml
+	$(SIGNOFF) run signoff/channel_mc.toml -D variant=pre -D layout=
+
+# Offline conversions at every corner, after extraction and then on the schematics
+corners: $(INSTALLED) layout
+	$(SIGNOFF) run signoff/channel_corners.toml
+	$(SIGNOFF) run signoff/channel_corners.toml -D variant=pre -D layout=
 
 # Each protected group in the single hole of a closed ring of its type
 check-rings: layout

@@ -1,214 +1,274 @@
 * comparator: delta_pos and delta_neg on a slow ramp and at the loop's slopes, decided at CLK
-* bias + comparator + sampler. Three runs, each opening with a settling sweep (the threshold node may start
-* anywhere): the slow triangle, then one probe ramp per slope and sense; a search at s1 = I_ref/C; one at
-* s2 = (I_ref + 100 nA)/C. Waveforms and a manifest go to the run folder; the post script prints the figures.
+* ------------------------------------------------------------------------------------------------
+* comparator.sp: hysteresis thresholds, slow and at the loop's slopes
+* ------------------------------------------------------------------------------------------------
 .include conditions.sp
-* gmin: the threshold nodes float between refreshes, and the default gmin would discharge them.
-* chgtol and trtol: a latch node of a few fF flipped in one Newton step with the default step control (seen
-* at tt on the set-reset latch and on the sampler), so every step is held to a tight charge error.
-.options reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15 chgtol=1e-16 trtol=1
 
-* Loop slopes at the steepest corner: highest I_ref into the bank's low-corner C (conditions).
+* The threshold nodes float between refreshes, and the default gmin would discharge them. chgtol 1e-15: a
+* threshold node keeps its charge on a MIM capacitor, and with the default the slow threshold at ff_3v6_125
+* on the schematic read 2 mV low (82.7 against 84.8 mV). trtol=1: with the default step control the
+* set-reset latch flipped in one Newton step (seen at tt on the schematic).
+.options reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15 chgtol=1e-15 trtol=1
+
+* ---------------------------------------------------------------- stimulus
+* Loop slopes at the steepest corner: highest I_ref into the bank's low-corner C.
 .param slope1 = {iref_max/c_int_low}
 .param slope2 = {(iref_max + iin_max)/c_int_low}
-* Static slope 2 mV/us: under 0.5 mV of lag at the longest delay measured (printed as static_lag_mv).
+* Static slope 2 mV/us: about 1.4 mV of lag at the longest delay (printed as static_lag_mv).
 .param slope0 = 2e3
-.param a0 = 0.2
-* Settling sweep: VIN to 0.3 V below AVDD, then to 0.3 V, then back to VREF; done at t_set.
+.param a0     = 0.2
+
+* Settling sweep, in each run: the threshold nodes may start anywhere, so VIN starts at 0.3 V, goes to 0.3 V
+* below AVDD, back to 0.3 V and to VREF by t_set. Run 1 then rises to +a_p at slope2 and holds until tb1.
+* Starting at VREF instead, OUT toggled six times in the first half microsecond, a quarter of the run.
 .param v_edge = 0.3
-.param t_set = 8u
-* Static triangle about VREF: up to +a0, down to -a0, up to +a0 (the second rise is judged, the first printed).
-.param ts1 = {t_set + a0/slope0}
-.param ts2 = {ts1 + 2*a0/slope0}
-.param ts3 = {ts2 + 2*a0/slope0}
-* Probes, one rise and one fall per slope between VREF -/+ a_p, each after a ramp of the same slope as in the
-* loop: they place the search. From +a_p: s1 down, s1 up (probe), s1 down (probe), s2 up, s2 down (probe), s2 up (probe).
-.param a_p = 0.4
-.param tp0 = {ts3 + 1u}
-.param tp1 = {tp0 + 1u}
-.param tp2 = {tp1 + 2*a_p/slope1}
-.param tp3 = {tp2 + 2*a_p/slope1}
-.param tp4 = {tp3 + 2*a_p/slope1}
-.param tp5 = {tp4 + 2*a_p/slope2}
-.param tp6 = {tp5 + 2*a_p/slope2}
-.param tp7 = {tp6 + 2*a_p/slope2}
-.param t_end0 = {tp7 + 2u}
-* Search: n_search ramps a sense and slope; the edge steps by res_step/slope against OUT's crossing,
-* from n_lo steps before it. res_step is the resolution in U (1.5 mV).
+.param t_set  = 8u
+.param a_p    = 0.4
+.param t_a    = {t_set + a_p/slope2}
+.param tb1    = {t_a + 5u}
+
+* Ramp block at the loop's slopes between VREF -/+ a_p, each ramp after one of the same slope in the other
+* sense: s1 down, s1 up, s1 down, s2 up, s2 down, s2 up. The last two of each slope are judged.
+.param t_s1 = {2*a_p/slope1}
+.param t_s2 = {2*a_p/slope2}
+.param tq1  = {tb1 + t_s1}
+.param tq2  = {tq1 + t_s1}
+.param tq3  = {tq2 + t_s1}
+.param tq4  = {tq3 + t_s2}
+.param tq5  = {tq4 + t_s2}
+.param tq6  = {tq5 + t_s2}
+
+* Run 2, slow triangle: up to +a0, down to -a0, up to +a0. The first rise is printed, the fall and the
+* second rise judged. Each segment is slow end to end: a threshold node droops while it floats, and
+* crossing the middle faster raised the lowest slow threshold by 0.9 mV (ff_3v6_125 after extraction).
+.param ts1   = {t_set + a0/slope0}
+.param ts2   = {ts1 + 2*a0/slope0}
+.param ts3   = {ts2 + 2*a0/slope0}
+
+* ---------------------------------------------------------------- search
+* Four samplers decide each judged ramp, clocked at OUT's own crossing plus (k - 1 - n_lo) steps of
+* res_step/slope, res_step being the resolution in U (1.5 mV). A step before the crossing can't come
+* from OUT itself, so the samplers read OUT delayed by d_line and their clocks come d_line later too.
 .param res_step = 1.5m
-.param n_search = 4
-.param n_lo = 2
+.param n_lo     = 1
+.param dt1      = {res_step/slope1}
+.param dt2      = {res_step/slope2}
+.param d_line   = {3*dt1}
+.param base1    = {d_line - (1 + n_lo)*dt1}
+.param base2    = {d_line - (1 + n_lo)*dt2}
+.param w_clk    = {t_clk/2}
 
-.csparam vref_c = {vref}
-.csparam vdd_c = {vdd}
-.csparam tclk_c = {t_clk}
-.csparam s0_c = {slope0}
-.csparam s1_c = {slope1}
-.csparam s2_c = {slope2}
-.csparam ap_c = {a_p}
+.csparam vref_c  = {vref}
+.csparam vdd_c   = {vdd}
+.csparam tclk_c  = {t_clk}
+.csparam s0_c    = {slope0}
+.csparam s1_c    = {slope1}
+.csparam s2_c    = {slope2}
+.csparam tb1_c   = {tb1}
+.csparam tq1_c   = {tq1}
+.csparam tq2_c   = {tq2}
+.csparam tq3_c   = {tq3}
+.csparam tq4_c   = {tq4}
+.csparam tq5_c   = {tq5}
+.csparam tq6_c   = {tq6}
+.csparam a0_c    = {a0}
 .csparam vedge_c = {v_edge}
-.csparam tset_c = {t_set}
-.csparam ts_c = {ts1}
-.csparam ts2_c = {ts2}
-.csparam ts3_c = {ts3}
-.csparam tp1_c = {tp1}
-.csparam tp2_c = {tp2}
-.csparam tp3_c = {tp3}
-.csparam tp4_c = {tp4}
-.csparam tp5_c = {tp5}
-.csparam tp6_c = {tp6}
-.csparam tp7_c = {tp7}
-.csparam tend0_c = {t_end0}
-.csparam res_c = {res_step}
-.csparam nsearch_c = {n_search}
-.csparam nlo_c = {n_lo}
+.csparam tset_c  = {t_set}
+.csparam ts1_c   = {ts1}
+.csparam ts2_c   = {ts2}
+.csparam ts3_c   = {ts3}
+.csparam dt1_c   = {dt1}
+.csparam dt2_c   = {dt2}
+.csparam nlo_c   = {n_lo}
+.csparam dline_c = {d_line}
 
-vdd avdd 0 {vdd}
-ib avdd ibias {ibias}
-xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
-* VREF from an ideal source; VIN = VREF + v(vstat) + v(vsrch).
+* ---------------------------------------------------------------- circuit
+* One supply each for the bias, the comparator, the measured sampler and the rest, so that the
+* comparator and one sampler are measured alone.
+vdd_bias avdd_bias 0 {vdd}
+vdd_cmp  avdd      0 {vdd}
+vdd_smp  avdd_smp  0 {vdd}
+vdd_bank avdd_bank 0 {vdd}
+ib avdd_bias ibias {ibias}
+xbias avdd_bias 0 ibias vbp vcp vcn vbn vbnc vbpc bias
+
+* VREF from an ideal source; VIN = VREF + v(vstat), here run 1's.
 vref_src vref 0 {vref}
-vstat va vref pwl(0 0 2u {vdd - v_edge - vref} 4u {v_edge - vref} 6u 0 {t_set} 0
-+ {ts1} {a0} {ts2} {-a0} {ts3} {a0}
-+ {tp0} {a_p} {tp1} {a_p} {tp2} {-a_p} {tp3} {a_p} {tp4} {-a_p} {tp5} {a_p} {tp6} {-a_p} {tp7} {a_p})
-* The search's trapezoids; held at 0 in the first run, set by the control block from the probes.
-vsrch vin va pulse(0 0 0 1u 1u 1u {t_clk})
+vstat vin vref pwl(0 {v_edge - vref} 2u {vdd - v_edge - vref} 4u {v_edge - vref} 6u 0 {t_set} 0 {t_a} {a_p}
++ {tb1} {a_p} {tq1} {-a_p} {tq2} {a_p} {tq3} {-a_p} {tq4} {a_p} {tq5} {-a_p} {tq6} {a_p})
+
 * DSEL from conditions (bit k of dsel_code): 2 is DSEL1 high, DSEL0 low, the 100 mV setting.
 vdsel0 dsel0 0 {vdd*(floor(dsel_code) - 2*floor(dsel_code/2))}
 vdsel1 dsel1 0 {vdd*(floor(dsel_code/2) - 2*floor(dsel_code/4))}
 xdut avdd 0 vin vref out dsel0 dsel1 vbnc vbpc comparator
-* CLK at 1/t_clk, rising at t_clk/2 + k t_clk; RST high first, falling at t_clk/4 while CLK is low.
-vclk clk 0 pulse(0 {vdd} {t_clk/2} 1n 1n {t_clk/2 - 1n} {t_clk})
-vrst rst 0 pwl(0 {vdd} {t_clk/4} {vdd} {t_clk/4 + 10n} 0)
-xsmp avdd 0 out clk rst d sampler
+
+* The loop's own sampler, the only load on OUT. Its CLK stays low, the master following OUT.
+vrst  rst  0 pwl(0 {vdd} {t_clk/4} {vdd} {t_clk/4 + 10n} 0)
+vclk0 clk0 0 0
+xsmp avdd_bank 0 out clk0 rst d0 sampler
+
+* OUT delayed by d_line and redrawn rail to rail with 2 ns edges. A lossless line gave the true shape but
+* took sub-ns steps at each edge and cost half the run again.
+alate  out_d late_d line_delay
+aredraw [late_d] [out_late] redraw
+.model line_delay d_buffer(rise_delay={d_line} fall_delay={d_line})
+.model redraw     dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+
+* OUT's crossings in the event domain, and a gate over the judged ramps of each slope.
+aout [out] [out_d] mid_supply
+ven1 en1 0 pwl(0 0 {tq1} 0 {tq1 + 1n} 1 {tq3} 1 {tq3 + 1n} 0)
+ven2 en2 0 pwl(0 0 {tq4} 0 {tq4 + 1n} 1 {tq6} 1 {tq6 + 1n} 0)
+aen [en1 en2] [en1_d en2_d] half_volt
+.model mid_supply adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model half_volt  adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+
+* A pulse t_clk/2 wide after each crossing of OUT, base1 or base2 later, on the judged ramps only.
+abase1 out_d lead1 late_s1
+aend1  out_d tail1 end_s1
+axor1  [lead1 tail1] p1 pulse
+aand1  [p1 en1_d] g1 gate
+abase2 out_d lead2 late_s2
+aend2  out_d tail2 end_s2
+axor2  [lead2 tail2] p2 pulse
+aand2  [p2 en2_d] g2 gate
+.model late_s1 d_buffer(rise_delay={base1} fall_delay={base1})
+.model end_s1  d_buffer(rise_delay={base1 + w_clk} fall_delay={base1 + w_clk})
+.model late_s2 d_buffer(rise_delay={base2} fall_delay={base2})
+.model end_s2  d_buffer(rise_delay={base2 + w_clk} fall_delay={base2 + w_clk})
+.model pulse   d_xor(rise_delay=1n fall_delay=1n)
+.model gate    d_and(rise_delay=1n fall_delay=1n)
+.model merge   d_or(rise_delay=1n fall_delay=1n)
+.model clock   dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* Sampler k's CLK: the gated pulses k steps of its slope later.
+ak1s1 g1 c1s1 step1_s1
+ak1s2 g2 c1s2 step1_s2
+aor1  [c1s1 c1s2] k1 merge
+ack1  [k1] [clk1] clock
+ak2s1 g1 c2s1 step2_s1
+ak2s2 g2 c2s2 step2_s2
+aor2  [c2s1 c2s2] k2 merge
+ack2  [k2] [clk2] clock
+ak3s1 g1 c3s1 step3_s1
+ak3s2 g2 c3s2 step3_s2
+aor3  [c3s1 c3s2] k3 merge
+ack3  [k3] [clk3] clock
+ak4s1 g1 c4s1 step4_s1
+ak4s2 g2 c4s2 step4_s2
+aor4  [c4s1 c4s2] k4 merge
+ack4  [k4] [clk4] clock
+.model step1_s1 d_buffer(rise_delay={1*dt1} fall_delay={1*dt1})
+.model step1_s2 d_buffer(rise_delay={1*dt2} fall_delay={1*dt2})
+.model step2_s1 d_buffer(rise_delay={2*dt1} fall_delay={2*dt1})
+.model step2_s2 d_buffer(rise_delay={2*dt2} fall_delay={2*dt2})
+.model step3_s1 d_buffer(rise_delay={3*dt1} fall_delay={3*dt1})
+.model step3_s2 d_buffer(rise_delay={3*dt2} fall_delay={3*dt2})
+.model step4_s1 d_buffer(rise_delay={4*dt1} fall_delay={4*dt1})
+.model step4_s2 d_buffer(rise_delay={4*dt2} fall_delay={4*dt2})
+
+* The bank on the late copy. Sampler 4, always after the crossing, has a supply of its own.
+xbank1 avdd_bank 0 out_late clk1 rst d1 sampler
+xbank2 avdd_bank 0 out_late clk2 rst d2 sampler
+xbank3 avdd_bank 0 out_late clk3 rst d3 sampler
+xbank4 avdd_smp  0 out_late clk4 rst d4 sampler
 
 .control
 set num_threads=1
 let vmid = vdd_c/2
-* Manifest for the post script: conditions, slopes, then one line per run, per judged window and per probe
-* (probes place the search and give delays; no decision is sampled in run 1).
+
+* ---------------------------------------------------------------- run 1: ramps at the loop's slopes
+* Step limit by count: 200 ns. With 1 us the latch flipped inside one long step on a s1 fall at tt after
+* extraction, 15 mV before its time.
+let tend = tq6_c + tclk_c
+tran 10n $&tend 0 200n
+
 echo vref $&vref_c > comparator_cases.txt
 echo vdd $&vdd_c >> comparator_cases.txt
 echo t_clk $&tclk_c >> comparator_cases.txt
 echo slope s0 $&s0_c >> comparator_cases.txt
 echo slope s1 $&s1_c >> comparator_cases.txt
 echo slope s2 $&s2_c >> comparator_cases.txt
+wrdata cmp_loop_vin.txt v(vin)
+wrdata cmp_loop_out.txt v(out)
+wrdata cmp_loop_d0.txt v(d0)
+wrdata cmp_loop_clk0.txt v(clk0)
+echo run loop cmp_loop_vin.txt cmp_loop_out.txt cmp_loop_d0.txt cmp_loop_clk0.txt >> comparator_cases.txt
+foreach k 1 2 3 4
+  wrdata cmp_loop_d{$k}.txt v(d{$k})
+  wrdata cmp_loop_clk{$k}.txt v(clk{$k})
+  echo sampler loop cmp_loop_d{$k}.txt cmp_loop_clk{$k}.txt $&dline_c >> comparator_cases.txt
+end
+echo step s1 $&dt1_c >> comparator_cases.txt
+echo step s2 $&dt2_c >> comparator_cases.txt
 
-* Run 1: settling sweep, slow triangle, probes; CLK held low, its first edge past the run's end (no decision
-* is judged here, and each edge costs steps). Step limit by count: 1 us on the slow triangle.
-let thalf = tclk_c/2
-let thigh = tclk_c/2 - 1n
-let toff = tend0_c + tclk_c
-alter @vclk[pulse] = [ 0 0 $&toff 1n 1n $&thigh $&tclk_c ]
-tran 10n $&tend0_c 0 1u
-wrdata cmp_static_vin.txt v(vin)
-wrdata cmp_static_out.txt v(out)
-wrdata cmp_static_d.txt v(d)
-wrdata cmp_static_clk.txt v(clk)
-echo run static cmp_static_vin.txt cmp_static_out.txt cmp_static_d.txt cmp_static_clk.txt >> comparator_cases.txt
-* Windows 50 ns inside each ramp (the manifest holds 6 digits).
+* Windows 50 ns inside each ramp.
+let w0 = tq1_c + 50n
+let w1 = tq2_c - 50n
+echo window loop s1 rise $&w0 $&w1 >> comparator_cases.txt
+let w0 = tq2_c + 50n
+let w1 = tq3_c - 50n
+echo window loop s1 fall $&w0 $&w1 >> comparator_cases.txt
+let w0 = tq4_c + 50n
+let w1 = tq5_c - 50n
+echo window loop s2 fall $&w0 $&w1 >> comparator_cases.txt
+let w0 = tq5_c + 50n
+let w1 = tq6_c - 50n
+echo window loop s2 rise $&w0 $&w1 >> comparator_cases.txt
+
+* Comparator current: the mean over the block, six decisions in 100 us.
+meas tran i_cmp avg i(vdd_cmp) from=$&tb1_c to=$&tq6_c
+
+* Sampler 4 at the loop's clock: the mean over one period holding each of its four pulses, the edge
+* d_line plus (3 - n_lo) steps after OUT's crossing.
+meas tran x1 when v(out)=$&vmid cross=1 from=$&tq1_c to=$&tq2_c
+meas tran x2 when v(out)=$&vmid cross=1 from=$&tq2_c to=$&tq3_c
+meas tran x3 when v(out)=$&vmid cross=1 from=$&tq4_c to=$&tq5_c
+meas tran x4 when v(out)=$&vmid cross=1 from=$&tq5_c to=$&tq6_c
+let edge = vector(4)
+let edge[0] = x1 + dline_c + (3 - nlo_c)*dt1_c
+let edge[1] = x2 + dline_c + (3 - nlo_c)*dt1_c
+let edge[2] = x3 + dline_c + (3 - nlo_c)*dt2_c
+let edge[3] = x4 + dline_c + (3 - nlo_c)*dt2_c
+let i = 0
+let ismp = 0
+while i < 4
+  let p0 = edge[i] - tclk_c/4
+  let p1 = edge[i] + 3*tclk_c/4
+  meas tran i_smp avg i(vdd_smp) from=$&p0 to=$&p1
+  let ismp = ismp - i_smp/4
+  let i = i + 1
+end
+let i_cmp_na = -i_cmp*1e9
+let i_smp_na = ismp*1e9
+echo current comparator $&i_cmp_na >> comparator_cases.txt
+echo current sampler $&i_smp_na >> comparator_cases.txt
+
+* ---------------------------------------------------------------- run 2: slow triangle
+* Step limit by count: 1 us, 2 mV of VIN. XSPICE keeps its event state from one run to the next, so the
+* circuit is reset first. The samplers are not clocked: their gates stay shut.
+reset
+let vh = vdd_c - vedge_c - vref_c
+let vl = vedge_c - vref_c
+let a0 = a0_c
+let am = -a0_c
+alter @vstat[pwl] = [ 0 $&vl 2u $&vh 4u $&vl 6u 0 $&tset_c 0 $&ts1_c $&a0 $&ts2_c $&am $&ts3_c $&a0 ]
+alter @ven1[pwl] = [ 0 0 1 0 ]
+alter @ven2[pwl] = [ 0 0 1 0 ]
+let tend = ts3_c + 2u
+tran 10n $&tend 0 1u
+wrdata cmp_slow_vin.txt v(vin)
+wrdata cmp_slow_out.txt v(out)
+wrdata cmp_slow_d0.txt v(d0)
+wrdata cmp_slow_clk0.txt v(clk0)
+echo run slow cmp_slow_vin.txt cmp_slow_out.txt cmp_slow_d0.txt cmp_slow_clk0.txt >> comparator_cases.txt
 let w0 = tset_c + 50n
-let w1 = ts_c - 50n
-echo window static s0 rise $&w0 $&w1 >> comparator_cases.txt
-let w0 = ts_c + 50n
+let w1 = ts1_c - 50n
+echo window slow s0 rise $&w0 $&w1 >> comparator_cases.txt
+let w0 = ts1_c + 50n
 let w1 = ts2_c - 50n
-echo window static s0 fall $&w0 $&w1 >> comparator_cases.txt
+echo window slow s0 fall $&w0 $&w1 >> comparator_cases.txt
 let w0 = ts2_c + 50n
 let w1 = ts3_c - 50n
-echo window static s0 rise $&w0 $&w1 >> comparator_cases.txt
-let w0 = tp2_c + 50n
-let w1 = tp3_c - 50n
-echo probe static s1 rise $&w0 $&w1 >> comparator_cases.txt
-let w0 = tp3_c + 50n
-let w1 = tp4_c - 50n
-echo probe static s1 fall $&w0 $&w1 >> comparator_cases.txt
-let w0 = tp5_c + 50n
-let w1 = tp6_c - 50n
-echo probe static s2 fall $&w0 $&w1 >> comparator_cases.txt
-let w0 = tp6_c + 50n
-let w1 = tp7_c - 50n
-echo probe static s2 rise $&w0 $&w1 >> comparator_cases.txt
-
-* VIN - VREF where OUT first crosses mid-supply on each probe ramp (a probe without a crossing voids the run).
-meas tran to_r1 when v(out)=$&vmid cross=1 from=$&tp2_c to=$&tp3_c
-meas tran to_f1 when v(out)=$&vmid cross=1 from=$&tp3_c to=$&tp4_c
-meas tran to_f2 when v(out)=$&vmid cross=1 from=$&tp5_c to=$&tp6_c
-meas tran to_r2 when v(out)=$&vmid cross=1 from=$&tp6_c to=$&tp7_c
-let u_r1 = -ap_c + s1_c*(to_r1 - tp2_c)
-let u_f1 = ap_c - s1_c*(to_f1 - tp3_c)
-let u_f2 = ap_c - s2_c*(to_f2 - tp5_c)
-let u_r2 = -ap_c + s2_c*(to_r2 - tp6_c)
-* Held as text: the next runs make new plots, and the const plot holds what the search needs.
-set ur1 = $&u_r1
-set uf1 = $&u_f1
-set ur2 = $&u_r2
-set uf2 = $&u_f2
-
-* Runs 2 and 3: the search at s1, then at s2. Each cycle of the pulse is a rise and a fall at the
-* slope between VREF -/+ a_s; the period is m t_clk less one step dt, so each cycle's ramps come dt
-* earlier against the fixed CLK and the edge steps by dt after OUT's crossing, from -n_lo dt on.
-foreach k 1 2
-  setplot const
-  if $k = 1
-    let sl = s1_c
-    let ur = $ur1
-    let uf = $uf1
-  else
-    let sl = s2_c
-    let ur = $ur2
-    let uf = $uf2
-  end
-  let dt = res_c/sl
-  let x0 = -nlo_c*dt
-  * Amplitude: past both probe crossings by 20 mV; the ramp time tr = j t_clk - 150 ns.
-  let need = 0.02 + abs(ur)
-  if abs(uf) > abs(ur)
-    let need = 0.02 + abs(uf)
-  end
-  let j = ceil((2*need/sl + 150n)/tclk_c)
-  let tr = j*tclk_c - 150n
-  let as = sl*tr/2
-  let v2 = 2*as
-  * Ramp start to OUT's crossing, each sense (the probes' U, from -a_s).
-  let o_r = (as + ur)/sl
-  let o_f = (as - uf)/sl
-  * Flat top: the fall's edge falls on a CLK edge too; at least 50 ns.
-  let pw = 150n + o_r - o_f
-  while pw < 50n
-    let pw = pw + tclk_c
-  end
-  let m = ceil((2*tr + pw + dt)/tclk_c)
-  let per = m*tclk_c - dt
-  * First rising candidate edge: the first CLK edge after the settling sweep and the ramp's lead-in.
-  let kk = ceil((tset_c + o_r + x0 - tclk_c/2)/tclk_c)
-  let e0 = tclk_c/2 + kk*tclk_c
-  let td = e0 - o_r - x0
-  let tend = td + nsearch_c*per + tclk_c
-  let lo = -as
-  let vh = vdd_c - vedge_c - vref_c
-  let vl = vedge_c - vref_c
-  alter @vstat[pwl] = [ 0 0 2u $&vh 4u $&vl 6u $&lo ]
-  alter @vsrch[pulse] = [ 0 $&v2 $&td $&tr $&tr $&pw $&per ]
-  alter @vclk[pulse] = [ 0 $&vdd_c $&thalf 1n 1n $&thigh $&tclk_c ]
-  * Step limit by count: 20 a period between edges.
-  tran 10n $&tend 0 200n
-  wrdata cmp_s{$k}_vin.txt v(vin)
-  wrdata cmp_s{$k}_out.txt v(out)
-  wrdata cmp_s{$k}_d.txt v(d)
-  wrdata cmp_s{$k}_clk.txt v(clk)
-  echo run s$k cmp_s{$k}_vin.txt cmp_s{$k}_out.txt cmp_s{$k}_d.txt cmp_s{$k}_clk.txt >> comparator_cases.txt
-  echo step s$k $&dt >> comparator_cases.txt
-  let i = 0
-  while i < nsearch_c
-    let t0 = td + i*per
-    let w0 = t0 + 50n
-    let w1 = t0 + tr - 50n
-    echo window s$k s$k rise $&w0 $&w1 >> comparator_cases.txt
-    let w0 = t0 + tr + pw + 50n
-    let w1 = t0 + 2*tr + pw - 50n
-    echo window s$k s$k fall $&w0 $&w1 >> comparator_cases.txt
-    let i = i + 1
-  end
-end
+echo window slow s0 rise $&w0 $&w1 >> comparator_cases.txt
 .endc
 .end

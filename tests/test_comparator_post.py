@@ -1,7 +1,6 @@
-"""The comparator bench's post script on waveforms written here (synthetic, small): an ideal comparator with
-chosen thresholds and delays, sampled at CLK; unequal thresholds each way, values just past each limit read as
-they are, the search's smallest caught edge in either order, and runs it must refuse (no crossing, a missing
-or garbled waveform, a missing manifest line, an undecided search, a sampler that did not hold)."""
+# ------------------------------------------------------------------------------------------------
+# test_comparator_post.py: comparator post script on synthetic waveforms
+# ------------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys
@@ -16,6 +15,7 @@ VREF, VDD, T = 1.5, 3.3, 4e-6
 SLOPES = {"s0": 1e3, "s1": 66.4e3, "s2": 119.5e3}
 A = 0.25
 EDGE = 1e-9
+I_CMP, I_SMP = 310.5, 41.25
 
 
 def comparator_out(corners, dp, dn, td_r, td_f):
@@ -98,7 +98,63 @@ def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=Non
                                d_stray=d_stray if name == "s1" else None))
         lines.append(f"step {name} {dt:.6e}")
         lines += windows
+    lines += [f"current comparator {I_CMP}", f"current sampler {I_SMP}"]
     lines = [line for line in lines if line.split()[0] not in drop]
+    (folder / post.MANIFEST).write_text("\n".join(lines) + "\n")
+
+
+def make_bank_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, n_bank=4, n_lo=1, step_mv=1.5, stray=None,
+                     delay=0.0):
+    """A run folder as the deck writes it with a sampler bank: the slow triangle, then one run holding a rise
+    and a fall per loop slope, sampler k clocking once per ramp at OUT's crossing plus (k - n_lo) steps;
+    samplers after the first read OUT delay later, and clock delay later too; stray = (k, t) flips sampler
+    k's D at t, away from its edges."""
+    lines = [f"vref {VREF}", f"vdd {VDD}", f"t_clk {T}"] + [f"slope {k} {v:g}" for k, v in SLOPES.items()]
+    s0 = SLOPES["s0"]
+    t1, t2, t3 = 2 * A / s0, 4 * A / s0, 6 * A / s0
+    corners = [(0.0, VREF - A), (t1, VREF + A), (t2, VREF - A), (t3, VREF + A), (t3 + T, VREF + A)]
+    lines.append(write_run(folder, "static", corners, t3 + T, dp, dn, td_r, td_f, clock=False))
+    for t0, t1_ in ((0, t1), (t2, t3)):
+        lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e}")
+    lines.append(f"window static s0 fall {t1 + 50e-9:.9e} {t2 - 50e-9:.9e}")
+
+    # Search run: s1 rise, s1 fall, s2 rise, s2 fall, each ramp 2 T after the last.
+    corners, ramps, t = [(0.0, VREF - A)], [], 2 * T
+    for name in ("s1", "s2"):
+        tr = 2 * A / SLOPES[name]
+        corners += [(t, VREF - A), (t + tr, VREF + A), (t + tr + 2 * T, VREF + A), (t + 2 * tr + 2 * T, VREF - A)]
+        ramps += [(name, "rise", t, t + tr), (name, "fall", t + tr + 2 * T, t + 2 * tr + 2 * T)]
+        t += 2 * tr + 4 * T
+    t_end = t + T
+    corners.append((t_end, VREF - A))
+    moves = comparator_out(corners, dp, dn, td_r, td_f)
+    out = [(0.0, 0.0)]
+    for tm, state in moves:
+        out += [(tm - EDGE / 2, (1 - state) * VDD), (tm + EDGE / 2, state * VDD)]
+    out.append((t_end, out[-1][1]))
+    waves = {"vin": corners, "out": out}
+    for k in range(n_bank):
+        clk, d = [(0.0, 0.0)], [(0.0, 0.0)]
+        late = delay if k else 0.0
+        for (name, sense, ta, _), (tm, _) in zip(ramps, moves[-len(ramps):]):
+            e = tm + late + (k - n_lo) * step_mv * 1e-3 / SLOPES[name]
+            clk += [(e - EDGE / 2, 0.0), (e + EDGE / 2, VDD), (e + T / 2 - EDGE / 2, VDD), (e + T / 2 + EDGE / 2, 0.0)]
+            d += [(e + EDGE, d[-1][1]), (e + 2 * EDGE, VDD if pwl_at(out, e - late) > VDD / 2 else 0.0)]
+        if stray is not None and stray[0] == k:
+            was = pwl_at(d, stray[1])
+            d = [p for p in d if p[0] < stray[1]] + [(stray[1], was), (stray[1] + EDGE, VDD - was)]
+        clk.append((t_end, 0.0))
+        d.append((t_end, d[-1][1]))
+        waves[f"d{k}"], waves[f"clk{k}"] = d, clk
+    times = sorted({round(t, 15) for wave in waves.values() for t, _ in wave if 0 <= t <= t_end})
+    for signal, points in waves.items():
+        (folder / f"cmp_search_{signal}.txt").write_text("".join(f" {t:.12e}  {pwl_at(points, t):.12e} \n"
+                                                                 for t in times))
+    lines.append("run search " + " ".join(f"cmp_search_{s}.txt" for s in ("vin", "out", "d0", "clk0")))
+    lines += [f"sampler search cmp_search_d{k}.txt cmp_search_clk{k}.txt" + (f" {delay:g}" if delay else "")
+              for k in range(1, n_bank)]
+    lines += [f"window search {name} {sense} {ta + 50e-9:.9e} {tb - 50e-9:.9e}" for name, sense, ta, tb in ramps]
+    lines += [f"current comparator {I_CMP}", f"current sampler {I_SMP}"]
     (folder / post.MANIFEST).write_text("\n".join(lines) + "\n")
 
 
@@ -248,3 +304,85 @@ def test_cli_fails_loudly_without_figure(tmp_path):
     done = run_cli(tmp_path)
     assert done.returncode != 0 and "delta_" not in done.stdout
     assert "waveform empty" in done.stderr
+
+
+# ---------------------------------------------------------------- sampler bank
+@pytest.mark.parametrize("dp,dn", [(0.1, 0.1), (0.115, 0.085), (0.085, 0.115)])
+def test_bank_finds_each_threshold(tmp_path, dp, dn):
+    make_bank_folder(tmp_path, dp=dp, dn=dn, td_r=300e-9, td_f=500e-9)
+    got = figures(tmp_path)
+    for name in ("s1", "s2"):
+        s = SLOPES[name] * 1e3
+        assert dp * 1e3 + s * 300e-9 - 0.01 <= got[(name, "rise")] <= dp * 1e3 + s * 300e-9 + post.RESOLUTION_MV
+        assert dn * 1e3 + s * 500e-9 - 0.01 <= got[(name, "fall")] <= dn * 1e3 + s * 500e-9 + post.RESOLUTION_MV
+
+
+def test_bank_placed_past_the_crossing_fails(tmp_path):
+    # Every sampler clocks after OUT's crossing: none misses, so nothing brackets the threshold.
+    make_bank_folder(tmp_path, n_lo=-1)
+    with pytest.raises(post.ComparatorError, match="every edge caught"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("k", [0, 2])
+def test_bank_sampler_that_did_not_hold_fails(tmp_path, k):
+    make_bank_folder(tmp_path, stray=(k, 3 * T))
+    with pytest.raises(post.ComparatorError, match=f"D{k if k else ''} crosses mid-supply"):
+        figures(tmp_path)
+
+
+def test_sampler_line_naming_no_run_fails(tmp_path):
+    make_bank_folder(tmp_path)
+    path = tmp_path / post.MANIFEST
+    path.write_text(path.read_text().replace("sampler search", "sampler elsewhere", 1))
+    with pytest.raises(post.ComparatorError, match="names run 'elsewhere'"):
+        figures(tmp_path)
+
+
+def test_currents_summed(tmp_path):
+    make_bank_folder(tmp_path)
+    lines, _ = post.evaluate(tmp_path)
+    assert f"i_comparator_na = {I_CMP + I_SMP:.2f}" in lines
+    assert f"i_sampler_na = {I_SMP:.2f}" in lines
+
+
+@pytest.mark.parametrize("edit,says", [
+    (lambda text: text.replace("current sampler", "# sampler"), "unparsed line"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("current comparator")),
+     "no current comparator line"),
+    (lambda text: text.replace(f"current sampler {I_SMP}", "current sampler 4x"), "not a number"),
+])
+def test_missing_or_garbled_current_fails(tmp_path, edit, says):
+    make_bank_folder(tmp_path)
+    path = tmp_path / post.MANIFEST
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(post.ComparatorError, match=says):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("delay", [150e-9, 2e-6])
+def test_bank_on_a_late_copy_reads_u_that_much_earlier(tmp_path, delay):
+    make_bank_folder(tmp_path, dp=0.095, dn=0.105, td_r=300e-9, td_f=500e-9, delay=delay)
+    got = figures(tmp_path)
+    for name in ("s1", "s2"):
+        s = SLOPES[name] * 1e3
+        assert 95 + s * 300e-9 - 0.01 <= got[(name, "rise")] <= 95 + s * 300e-9 + post.RESOLUTION_MV
+        assert 105 + s * 500e-9 - 0.01 <= got[(name, "fall")] <= 105 + s * 500e-9 + post.RESOLUTION_MV
+
+
+def test_bank_delay_left_out_of_the_manifest_fails(tmp_path):
+    # The late copy's delay not given: every edge reads U too late, and the bracket is lost.
+    make_bank_folder(tmp_path, delay=2e-6)
+    path = tmp_path / post.MANIFEST
+    path.write_text(path.read_text().replace(" 2e-06", ""))
+    with pytest.raises(post.ComparatorError, match="undecided"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("word,says", [("-2e-07", "negative"), ("2e-07x", "not a number")])
+def test_bank_delay_garbled_fails(tmp_path, word, says):
+    make_bank_folder(tmp_path, delay=2e-7)
+    path = tmp_path / post.MANIFEST
+    path.write_text(path.read_text().replace(" 2e-07", f" {word}"))
+    with pytest.raises(post.ComparatorError, match=says):
+        figures(tmp_path)

@@ -1,22 +1,27 @@
-"""The comparator bench's post script (architecture, sections 3 to 5; design review L5, O1): delta_pos_mv and
-delta_neg_mv on the slow ramp and at each of the loop's slopes, the threshold as the loop sees it.
-
-The deck (benches/comparator.sp) writes into its run folder a manifest, comparator_cases.txt:
+# ------------------------------------------------------------------------------------------------
+# comparator.py: the comparator bench's thresholds as the loop sees them
+# ------------------------------------------------------------------------------------------------
+"""The deck writes into its run folder a manifest, comparator_cases.txt:
     vref 1.5
     vdd 3.3
     t_clk 4e-06
     slope s0 1000                          V/s: s0 the slow ramp, s1 and s2 the loop's slopes
     run static V O D C                     a run's waveforms: VIN, OUT, D, CLK (wrdata: time, value)
+    sampler search D C 2e-07               one more sampler of that run: its D and CLK, and the delay of the
+                                           copy of OUT it reads (0 when left out)
     step s1 2.26e-08                       the search's step in time at that slope
     window RUN SLOPE rise|fall T0 T1       one judged ramp of that run at that slope, in seconds
     probe RUN SLOPE rise|fall T0 T1        a ramp that placed the search: for the delay only
+    current comparator|sampler I           mean supply current, nA
 Static (s0): the threshold is U = VIN - VREF (rise) or VREF - VIN (fall) where OUT first crosses mid-supply
-on the last window of each sense. Loop slopes: over every window of the slope, each rising CLK edge gives
-U at the edge and whether the sampler caught the crossing (D after it); the loop's threshold is the smallest
-U caught, bracketed within RESOLUTION_MV by an edge below it that was not. D may change only within T_CQ_MAX
-after a rising CLK edge: a sampler that did not hold leaves the result undecided. The comparator's delay on
-a ramp at slope s is (U at OUT's crossing - static threshold) / (s - s0), the static threshold's own lag removed.
-Anything missing, garbled or undecided is an error (exit 1), never a figure.
+on the last window of each sense. Loop slopes: over every window of the slope, each rising CLK edge of each
+sampler gives U at the edge, less the sampler's delay, and whether that sampler caught the crossing (D after
+it); the loop's threshold
+is the smallest U caught, bracketed within RESOLUTION_MV by an edge below it that was not. D may change only
+within T_CQ_MAX after a rising edge of its own CLK: a sampler that did not hold leaves the result undecided.
+The comparator's delay on a ramp at slope s is (U at OUT's crossing - static threshold) / (s - s0), the
+static threshold's own lag removed. Anything missing, garbled or undecided is an error (exit 1), never a
+figure.
 """
 import bisect
 import sys
@@ -28,6 +33,7 @@ MANIFEST = "comparator_cases.txt"
 SLOPES = ("s0", "s1", "s2")
 SENSES = ("rise", "fall")
 SIGNALS = ("vin", "out", "d", "clk")
+CURRENTS = ("comparator", "sampler")
 # Largest gap in U between the smallest caught edge and the largest missed one below it.
 RESOLUTION_MV = 2.5
 # A window's VIN must change at its slope within this fraction.
@@ -45,7 +51,7 @@ class ComparatorError(RangeError):
 def read_manifest(path):
     """Conditions, slopes, runs and windows of a run folder's manifest."""
     path = Path(path)
-    found = {"slopes": {}, "runs": {}, "steps": {}, "windows": [], "probes": []}
+    found = {"slopes": {}, "runs": {}, "steps": {}, "windows": [], "probes": [], "samplers": [], "currents": {}}
     for where, words in manifest_lines(path, ComparatorError, "cases"):
         line = " ".join(words)
         key = words[0]
@@ -61,6 +67,16 @@ def read_manifest(path):
                     if Path(name).name != name:
                         raise ComparatorError(f"{where}: waveform {name!r} is not a file of the run folder")
                 found["runs"][words[1]] = dict(zip(SIGNALS, (path.parent / w for w in words[2:])))
+            elif key == "sampler" and len(words) in (4, 5):
+                for name in words[2:4]:
+                    if Path(name).name != name:
+                        raise ComparatorError(f"{where}: waveform {name!r} is not a file of the run folder")
+                delay = _float(words[4], where) if len(words) == 5 else 0.0
+                if delay < 0:
+                    raise ComparatorError(f"{where}: a sampler's delay {delay:g} s is negative")
+                found["samplers"].append((words[1], path.parent / words[2], path.parent / words[3], delay))
+            elif key == "current" and len(words) == 3 and words[1] in CURRENTS and words[1] not in found["currents"]:
+                found["currents"][words[1]] = _float(words[2], where)
             elif key in ("window", "probe") and len(words) == 6 and words[2] in SLOPES and words[3] in SENSES:
                 t0, t1 = _float(words[4], where), _float(words[5], where)
                 if not t1 > t0:
@@ -85,6 +101,12 @@ def read_manifest(path):
     for run, slope, sense, t0, _ in found["windows"] + found["probes"]:
         if run not in found["runs"]:
             raise ComparatorError(f"{path.name}: window {slope} {sense} at {t0:g} s names run {run!r}, not listed")
+    for run, *_ in found["samplers"]:
+        if run not in found["runs"]:
+            raise ComparatorError(f"{path.name}: a sampler names run {run!r}, not listed")
+    for name in CURRENTS:
+        if name not in found["currents"]:
+            raise ComparatorError(f"{path.name}: no current {name} line")
     for slope in SLOPES:
         for sense in SENSES:
             if not any(w[1] == slope and w[2] == sense for w in found["windows"]):
@@ -93,22 +115,31 @@ def read_manifest(path):
 
 
 class Run:
-    """The four waveforms of one run on their common time base."""
+    """The waveforms of one run on their common time base: VIN, OUT and each sampler's D and CLK, with the
+    delay of the copy of OUT each sampler reads."""
 
-    def __init__(self, name, paths):
+    def __init__(self, name, paths, extra=()):
         self.name = name
         self.times = None
         self.values = {}
+        self.samplers = [("d", "clk", 0.0)]
         for signal in SIGNALS:
-            try:
-                times, values = read_waveform(paths[signal])
-            except RangeError as error:
-                raise ComparatorError(f"run {name}: {error}") from None
-            if self.times is None:
-                self.times = times
-            elif len(times) != len(self.times) or any(a != b for a, b in zip(times, self.times)):
-                raise ComparatorError(f"run {name}: {paths[signal].name} is not on the run's time base")
-            self.values[signal] = values
+            self._read(signal, paths[signal])
+        for k, (d_path, clk_path, delay) in enumerate(extra, 1):
+            self._read(f"d{k}", d_path)
+            self._read(f"clk{k}", clk_path)
+            self.samplers.append((f"d{k}", f"clk{k}", delay))
+
+    def _read(self, signal, path):
+        try:
+            times, values = read_waveform(path)
+        except RangeError as error:
+            raise ComparatorError(f"run {self.name}: {error}") from None
+        if self.times is None:
+            self.times = times
+        elif len(times) != len(self.times) or any(a != b for a, b in zip(times, self.times)):
+            raise ComparatorError(f"run {self.name}: {path.name} is not on the run's time base")
+        self.values[signal] = values
 
     def at(self, signal, t):
         """signal at time t, linear between points; outside the waveform is an error."""
@@ -177,30 +208,35 @@ def static_threshold(run, window, vref, vmid):
 
 
 def edge_decisions(run, window, vref, vdd, t_clk):
-    """(U at the edge, caught) for each rising CLK edge of the window, and the count of D's glitches (a change
-    undone before the next edge): caught when D after the edge has taken the ramp's side (high on a rise, low on
-    a fall), read half a period later; a D between the rails, or one that changes away from an edge, is undecided."""
+    """(U at the edge, caught) for each rising CLK edge of each sampler in the window, and the count of D's
+    glitches (a change undone before the next edge): caught when D after the edge has taken the ramp's side
+    (high on a rise, low on a fall), read half a period later; a D between the rails, or one that changes
+    away from an edge of its own CLK, is undecided. A sampler reading OUT delayed by d judges the window d
+    later, and U at its edge is VIN's d earlier."""
     _, _, sense, t0, t1 = window
-    edges = [t for t, direction in run.crossings("clk", vdd / 2, t0, t1) if direction > 0]
-    # Every rising edge of the run, so that a D move just inside the window finds the edge before it.
-    every = [t for t, direction in run.crossings("clk", vdd / 2, run.times[0], run.times[-1]) if direction > 0]
-    moves = run.crossings("d", vdd / 2, t0, t1)
-    for t, _ in moves:
-        k = bisect.bisect_right(every, t + T_CQ_EARLY) - 1
-        if k < 0 or t - every[k] > T_CQ_MAX:
-            raise ComparatorError(f"run {run.name}: D crosses mid-supply at {t:g} s, away from a rising CLK edge: "
-                                  f"the sampler did not hold, undecided")
-    glitches = sum(1 for (ta, da), (tb, db) in zip(moves, moves[1:]) if da != db and tb - ta < t_clk / 2)
-    pairs = []
-    for t in edges:
-        d = run.at("d", t + t_clk / 2)
-        if d > 0.9 * vdd:
-            high = True
-        elif d < 0.1 * vdd:
-            high = False
-        else:
-            raise ComparatorError(f"run {run.name}: D is {d:.3f} V half a period after the edge at {t:g} s: undecided")
-        pairs.append((_u(run, t, sense, vref), high == (sense == "rise")))
+    pairs, glitches = [], 0
+    for d_name, clk_name, delay in run.samplers:
+        t0, t1 = window[3] + delay, window[4] + delay
+        edges = [t for t, direction in run.crossings(clk_name, vdd / 2, t0, t1) if direction > 0]
+        # Every rising edge of the run, so that a D move just inside the window finds the edge before it.
+        every = [t for t, direction in run.crossings(clk_name, vdd / 2, run.times[0], run.times[-1]) if direction > 0]
+        moves = run.crossings(d_name, vdd / 2, t0, t1)
+        for t, _ in moves:
+            k = bisect.bisect_right(every, t + T_CQ_EARLY) - 1
+            if k < 0 or t - every[k] > T_CQ_MAX:
+                raise ComparatorError(f"run {run.name}: {d_name.upper()} crosses mid-supply at {t:g} s, away from a "
+                                      f"rising edge of {clk_name.upper()}: the sampler did not hold, undecided")
+        glitches += sum(1 for (ta, da), (tb, db) in zip(moves, moves[1:]) if da != db and tb - ta < t_clk / 2)
+        for t in edges:
+            d = run.at(d_name, t + t_clk / 2)
+            if d > 0.9 * vdd:
+                high = True
+            elif d < 0.1 * vdd:
+                high = False
+            else:
+                raise ComparatorError(f"run {run.name}: {d_name.upper()} is {d:.3f} V half a period after the edge "
+                                      f"at {t:g} s: undecided")
+            pairs.append((_u(run, t - delay, sense, vref), high == (sense == "rise")))
     return pairs, glitches
 
 
@@ -239,7 +275,8 @@ def evaluate(folder):
     vref, vdd, t_clk = manifest["vref"], manifest["vdd"], manifest["t_clk"]
     vmid = vdd / 2
     slopes = manifest["slopes"]
-    runs = {name: Run(name, paths) for name, paths in manifest["runs"].items()}
+    runs = {name: Run(name, paths, [(d, c, late) for run, d, c, late in manifest["samplers"] if run == name])
+            for name, paths in manifest["runs"].items()}
     windows = sorted(manifest["windows"], key=lambda w: (w[0], w[3]))
     probes = sorted(manifest["probes"], key=lambda w: (w[0], w[3]))
     for window in windows + probes:
@@ -289,6 +326,12 @@ def evaluate(folder):
     lines.append(f"static_lag_mv = {slopes['s0'] * max(delays) * 1e3:.3f}")
     # D changes undone before the next edge (each within T_CQ_MAX of an edge): printed, not judged here.
     lines.append(f"sampler_glitches = {glitches}")
+
+    # Supply current of the comparator and its sampler, each measured alone.
+    currents = manifest["currents"]
+    lines.append(f"i_cmp_alone_na = {currents['comparator']:.2f}")
+    lines.append(f"i_sampler_na = {currents['sampler']:.2f}")
+    lines.append(f"i_comparator_na = {currents['comparator'] + currents['sampler']:.2f}")
     return lines, figures
 
 
