@@ -62,8 +62,10 @@ set num_threads=1
 set mags = ( 50 100 110 120 )
 let t_pre = npre_c*tclk_c
 let t_end = (npre_c + njudge_c)*tclk_c
-* Step limit by count: 50 a period.
-let t_step = tclk_c/50
+* Step limit by count: 25 a period. U between decisions is smooth and each decision is a breakpoint. Over
+* the 17 corners after extraction every trial's extremes stayed within 0.3 mV of those at 50 a period; at
+* 10 a period the loop took another path at ss_3v6_125 and sf_3v0_m40, its extremes 0.1 V apart.
+let t_step = tclk_c/25
 echo v_sw = $&vsw_c
 echo vref = $&vref_c
 let tcmp_us = tcmp_c*1e6

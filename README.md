@@ -5,18 +5,20 @@ current-input semi-synchronous sigma-delta channel built from them, for a biosen
 a multichannel amperometric readout on a shuttle. The plan is the project's architecture document;
 the locked specification is `signoff/channel.limits.toml`.
 
-Who it is for: the circuit and layout designers of the readout, who take the channel's blocks (or
-the primitives: common-centroid pair, cascoded mirror with dummies, closed guard rings) into their
-own SKY130 designs.
+It is for the circuit and layout designers of the readout, who take the channel's blocks (or the
+primitives: common-centroid pair, cascoded mirror with dummies, closed guard rings) into their own
+SKY130 designs.
 
-## What it needs
+## 1. What it needs
+
 - Magic 8.3 with the sky130A kit under `$PDK_ROOT` (device geometry comes from the kit's generators),
   ngspice 45, netgen, GNU make, Python 3.11 with pip.
 - **`signoff`**, the sign-off command this project is judged by. Only a last line of
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is listed in `signoff/pending`,
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`,
   and `SIGNOFF FAIL` or `SIGNOFF ERROR` is a failure.
 
-## Use
+## 2. Use
+
 On a fresh machine, these two commands from the project's root are all that is needed.
 
     make signoff    # builds every layout, then signs off (the main job)
@@ -26,12 +28,31 @@ Each installs the project's Python packages (numpy, scipy, optuna, pytest, klayo
 `pip install -e .` the first time it runs, and again whenever pyproject.toml changes. The stamp
 build/.installed records the install.
 
-Other jobs: `make layout` (layouts only, into build/gds/), `make signoff-pre` (signoff/channel_pre.toml: every row of the locked
-channel_pre.limits.toml judged on the schematics, before extraction), `make check-rings` (each protected group, today the integrator's input
-pair, in the single hole of a closed tap ring of its type; its two planted faults run in `make signoff`). `.ci/run` is what CI runs: the tests, the layouts, both sign-off runs,
-and the pending list.
+The other jobs are given in the table below.
 
-## Layout
+| job | what it does |
+|---|---|
+| `make layout` | every block's layout, into build/gds/ |
+| `make signoff-pre` | signoff/channel_pre.toml, every row of the locked channel_pre.limits.toml judged on the schematics |
+| `make check-rings` | each protected group in the single hole of a closed tap ring of its type |
+| `make mc500` | signoff/channel_mc.toml, the offline Monte Carlo rows, after extraction and then on the schematics |
+| `make corners` | signoff/channel_corners.toml, the offline corner rows of the conversions, both ways |
+| `.ci/run` | what CI runs: the tests, the layouts, both sign-off runs and the pending list |
+
+## 3. Tests and sign-off
+
+CI runs `make test`, `make layout` and both sign-off runs, the post-extraction run
+(signoff/channel.toml) and the pre-extraction run (signoff/channel_pre.toml). Each prints its CPU
+time, and the whole run's CPU time closes the log. The specification gives CI 60 minutes on two
+cores, 120 CPU-minutes in all.
+
+TIMING_TABLE
+
+`make mc500` and `make corners` run nothing that CI runs. Their rows that can't be met yet (the
+references and the conversions are not built) stand in signoff/pending.
+
+## 4. Layout
+
 The table gives each folder of the project. The modules of blueprint_cells/ are named in import
 order, each importing only modules named before it.
 
@@ -40,7 +61,7 @@ order, each importing only modules named before it.
 | blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), netlist.py, layout.py (group descriptions, vias, tracks, spines, labels), primitives/ (guard ring, MIM array, pair and mirror rows), groups.py (groups drawn in their rings, one column), placement.py (groups in columns around shared channels), standalone.py (each primitive as a cell of its own), blocks/ (layout plans read from the schematics), build.py, rings.py (ring check), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
-| signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), their implementation file channel.cells.toml, the locked limits, pending |
+| signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), channel_mc.toml and channel_corners.toml (offline), their implementation file channel.cells.toml, the locked limits, pending |
 | doc/ | one design note per block, the comparator's layout note, design_review.rst (the review table) |
 | tests/ | pytest; tests/faults/ holds the planted faults' patches |
 

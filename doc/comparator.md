@@ -1,7 +1,7 @@
 # comparator and sampler: design note
 
 The hysteretic comparator of the loop, with delta set by DSEL, and the sampler that takes its
-decision at CLK. Each figure below names the run that made it (section 9). The layout is described
+decision at CLK. Each figure below names the run that made it (section 10). The layout is described
 in the comparator layout note.
 
 ## 1. How the comparator works
@@ -49,7 +49,7 @@ mV for one unit in sixteen less the node's own wiring and gate capacitance. What
 temperature is the clamp's early trip, 2 to 7 mV, and the lag.
 
 The delta settings are given in the table below. The 10 mV setting uses a 2 x 2 um unit on each
-threshold node, about 11 mV as estimated from the area ratio; it was not simulated (section 8).
+threshold node, about 11 mV as estimated from the area ratio; it was not simulated (section 9).
 
 | DSEL1 | DSEL0 | delta |
 |---|---|---|
@@ -93,54 +93,96 @@ kept small because its drain is on xu (section 5).
 
 The delta rows are judged on every value the comparator bench prints: the slow ramp (2 mV/us) and
 the loop's two slopes I_ref/C and (I_ref + 100 nA)/C, 21.9 and 39.5 mV/us with the 5.70 pF bank,
-where the sampler takes the decision at CLK. The table below gives the range over the 17 corners.
+where the sampler takes the decision at CLK (section 6). The table below gives the range over the
+17 corners.
 
-| figure | schematic (run A) | after extraction (run B) |
+| figure | schematic (run I) | after extraction (run H) |
 |---|---|---|
-| delta_pos_mv, every value | 84.80 to 95.96 | 81.75 to 109.15 |
-| delta_neg_mv, every value | 84.59 to 96.03 | 86.71 to 110.40 |
-| lowest value, corner | 84.59, ff_3v6_125 | 81.75, ff_3v6_125 |
-| highest value, corner | 96.03, fs_3v6_m40 | 110.40, ss_3v0_125 |
-| delay at slope s1, rise | 129 to 246 ns | 358 to 705 ns |
+| delta_pos_mv, every value | 84.80 to 96.12 | 81.74 to 107.81 |
+| delta_neg_mv, every value | 84.59 to 96.18 | 86.71 to 109.05 |
+| lowest value, corner | 84.59, ff_3v6_125 | 81.74, ff_3v6_125 |
+| highest value, corner | 96.18, fs_3v6_m40 | 109.05, ss_3v0_125 |
+| delay at slope s1, rise | 128 to 244 ns | 353 to 696 ns |
+| i_comparator_na, comparator and sampler | 228 to 318 | 275 to 464 |
 
-The loop sees up to 110.4 mV after extraction, against the static 92 mV, because the detector's
+The loop sees up to 109 mV after extraction, against the static 92 mV, because the detector's
 node xu carries about 12 fF of wiring and the gain node about 10 fF. With the earlier 1.88 pF bank
 the loop's slopes were three times steeper and the extracted comparator reached 133.7 mV at
 fs_3v0_125 (run C). The cap bank now uses 20 um units, which lowered the slopes by three and brought
-every value inside the band. The measured loop delta (111 mV) and delay (0.71 us) replace the
-planning values of the shared bench conditions.
+every value inside the band. The shared bench conditions take the loop delta as 111 mV and the
+delay as 0.71 us, the largest values of run B, which still cover run H (109.05 mV, 696 ns).
 
-Under mismatch the thresholds spread with each detector's pair and load offset. The sign-off run
-(run F) samples 40 mismatch draws at tt after extraction: delta_pos from 69.0 to 123.1 mV and
-delta_neg from 67.4 to 126.1 mV, 9 and 10 of 120 values outside 80 to 120 mV. The stretch rows
-delta_pos_mc and delta_neg_mc are therefore missed and listed as pending. Run D, on the schematic
-of an earlier sizing, gave the same spread (66.7 to 126.0 mV).
+Under mismatch the thresholds spread with each detector's pair and load offset. Run H samples 40
+mismatch draws at tt after extraction: delta_pos from 69.0 to 121.7 mV and delta_neg from 67.4 to
+124.8 mV, 9 and 9 of 120 values outside 80 to 120 mV. The stretch rows delta_pos_mc and delta_neg_mc
+are therefore missed and listed as pending. Run D, on the schematic of an earlier sizing, gave the
+same spread (66.7 to 126.0 mV).
 
-## 6. The sampler
+The comparator and its sampler draw 275 to 464 nA after extraction (337 nA at tt), against the
+250 nA target of the project's stretch row i_comparator, which is missed and listed. The comparator
+alone takes 264 to 446 nA, mostly its two detectors' tails and the latch's 25 nA pull-ups. The sampler
+takes 11 to 22 nA over one clock period that holds a decision.
+
+## 6. The bench
+
+The comparator bench makes two runs, each opening with the settling sweep of VIN from 0.3 V to 0.3 V
+below AVDD and back, since the threshold nodes may start anywhere.
+
+Run 1 holds the loop's slopes. VIN ramps between VREF -/+ 0.4 V, each judged ramp after one of the
+same slope in the other sense, as in the loop: s1 down, s1 up, s1 down, s2 up, s2 down, s2 up, the
+last two of each slope judged. Four samplers decide each judged ramp. Their clocks are made from OUT's
+own crossing, one step of 1.5 mV of U apart, from one step before the crossing to two after it; the
+samplers read OUT redrawn 205 ns late, so that a clock can come before the crossing. The threshold as
+the loop sees it is U at the first caught edge, with a missed one within 1.5 mV below it. The loop's
+own sampler stays on OUT, unclocked, as its only load. Run 1 also gives the comparator's current over
+the ramps and the sampler's current over one period about each of its edges.
+
+Run 2 is the slow triangle from VREF up to +0.2 V, down to -0.2 V and up again, at 2 mV/us end to end.
+The fall and the second rise are judged. The middle is not crossed faster: a threshold node droops
+while it floats, and a faster middle raised the lowest slow threshold by 0.9 mV at ff_3v6_125 after
+extraction (scratch run J).
+
+Three numerical settings are needed, each found by scratch run J on the tt and ff_3v6_125 decks.
+
+| setting | what it prevents |
+|---|---|
+| time step at most 200 ns in run 1 | with 1 us the latch flipped inside one long step on a s1 fall, 15 mV before its time, at tt after extraction |
+| chgtol 1e-15 | with the default 1e-14 the slow threshold at ff_3v6_125 on the schematic read 82.7 mV against 84.8 mV |
+| clocks from OUT's own crossing | clocks placed from an earlier run's crossing missed by up to 190 ns on the schematic, where a run with other breakpoints crossed later |
+
+The bench costs 42 s of one core a corner after extraction and 23 s on the schematic (runs H and I,
+six and two runs at once on a loaded machine), against 92 s after extraction for the earlier bench,
+which placed its clock edges from a probe run (run K). Its row in the architecture's time budget is 8 s.
+
+## 7. The sampler
 
 A static master-slave latch of 20 minimum devices samples OUT at the rising edge of CLK. D is low
 (D_0 = -1) while RST is high. RST must fall while CLK is low, which is the sequencer's order, else D
 takes the master's value at once. It draws current only at its edges.
 
-## 7. Layout
+## 8. Layout
 
 Both blocks pass drc, lvs and pex: the comparator with 97 devices and 9 ports matched, the sampler
 with 20 devices and 6 ports (run E). The comparator is drawn in six columns, each input pair
 common-centroid in a ring of its own, 255.0 x 104.1 um. Its placement, the wiring of each fast net
 and the coupling of th and tl are in the comparator layout note.
 
-## 8. Not run, and open
+## 9. Not run, and open
 
 - The 10 mV and the 0 mV settings were not simulated.
-- The comparator's supply current over the 17 corners was measured only on scratch decks of an
-  earlier sizing (222 to 298 nA with the sampler, against a target of 250 nA); the bench does not
-  print it yet.
+- The comparator and sampler draw 275 to 464 nA after extraction against the 250 nA target (run H).
+  No change to the design was tried for it.
 - The area is about three times the 8000 um2 budget for comparator and sampler. The four MIM groups
   alone take about 8000 um2.
-- The comparator bench takes about 85 s of one core a corner after extraction (run B: 23.7
-  CPU-minutes for 17 runs), above its time budget.
+- The comparator bench takes about 42 s of one core a corner after extraction (run H), five times
+  its time budget of 8 s.
+- The comparator's timing depends on numerical settings far more than a static design should: a long
+  time step, a coarse charge tolerance or other breakpoints move OUT's crossing by up to 190 ns on a
+  judged ramp (section 6). The slow thresholds depend on how long a threshold node has floated, by
+  0.9 mV over 100 us at ff_3v6_125. Neither was studied further. The droop matters for the
+  low range, where a threshold node floats for milliseconds.
 
-## 9. Runs
+## 10. Runs
 
 - A: `signoff sim signoff/channel.toml comparator --schematic -j 8 --samples 0`, 2026-12-22, with the
   cap bank of 20 um units.
@@ -156,3 +198,11 @@ and the coupling of th and tl are in the comparator layout note.
 - G: scratch ngspice decks, not committed, 2026-12-21 and 22: a DC sweep of one detector with the
   clamp-gate replica and `bias` (VIN against th = 1.6 V) at the 17 corners, and the comparator bench
   with more nodes written, on the schematic and on extracted netlists of earlier layouts.
+- H: `signoff sim signoff/channel.toml comparator -j 6`, 2026-12-22, commit f0a939f, the 17 corners and
+  40 mismatch samples at tt after extraction: 39.9 CPU-minutes for 57 runs.
+- I: `signoff sim signoff/channel_pre.toml comparator -j 2`, 2026-12-22, commit f0a939f, on the
+  schematics: 6.5 CPU-minutes for 17 runs.
+- J: scratch copies of the bench at tt after extraction and at ff_3v6_125 on the schematic, 2026-12-22,
+  each setting changed alone against the committed deck, not committed.
+- K: the clean-clone `.ci/run` at commit df59aab with the earlier bench, 2026-12-22: 91.8 s a corner
+  after extraction, from the file times of its run folders.
