@@ -30,13 +30,14 @@
 .param iref_max   = 125n
 * Largest input magnitude of the range.
 .param iin_max    = 100n
-* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction
-* (110.4 mV at ss_3v0_125), rounded up to 1 mV. It already holds the comparator's lag.
+* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction,
+* 110.4 mV at ss_3v0_125 when its clocks were placed from a probe run (109.1 mV since they follow OUT),
+* rounded up to 1 mV. It already holds the comparator's lag.
 .param delta_loop = 0.111
 * PLANNING: OTA feed-through, the change of I/Gm when D flips.
 .param v_feed     = 0.12
 * Comparator delay: the longest the comparator bench measured after extraction (705 ns at
-* fs_3v0_125), rounded up to 10 ns. The lag term takes it at the steepest slope. delta_loop holds
+* fs_3v0_125, 696 ns since), rounded up to 10 ns. The lag term takes it at the steepest slope. delta_loop holds
 * the same lag, so the window and the range bench's loop both count it twice.
 .param t_cmp      = 0.71u
 .param v_lag      = {t_cmp*(iin_max + iref_max)/c_int_low}

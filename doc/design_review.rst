@@ -78,7 +78,7 @@ The table below lists every finding with its case, severity, fix and cover.
      - The sampler is drawn and passes drc, lvs and pex in the sign-off run (comparator design
        note, section 7, run E). The comparator bench (benches/comparator.sp) takes the decision
        from it at CLK, and delta_pos and delta_neg judge the thresholds it catches at 17 corners
-       before and after extraction (comparator design note, section 5, runs A and B). The range
+       before and after extraction (comparator design note, section 5, runs H and I). The range
        bench closes its loop with a bench sampler until the channel is laid out whole with issue
        11.
    * - O2
@@ -180,8 +180,8 @@ The table below lists every finding with its case, severity, fix and cover.
        set-reset latch, and delta from a MIM capacitor ratio of VREF refreshed on the idle
        threshold. The cap bank's 20 um units lower the loop's slopes by three, so the extracted
        comparator's lag fits the band.
-     - delta_pos and delta_neg met at 17 corners: 84.59 to 96.03 mV on the schematic, 81.75 to
-       110.40 mV after extraction (comparator design note, section 5, runs A and B). The measured
+     - delta_pos and delta_neg met at 17 corners: 84.59 to 96.18 mV on the schematic, 81.74 to
+       109.05 mV after extraction (comparator design note, section 5, runs H and I). The measured
        loop delta (111 mV) and delay (0.71 us) replace the planning values in the shared bench
        conditions. The threshold extraction of the post script is tested in
        tests/test_comparator_post.py. The rows under mismatch are missed and pending.
