@@ -1,12 +1,17 @@
-* range: largest input magnitude, each sign, that keeps U inside VREF +/- V_sw (architecture, sections 3 to 5; design review L1, O4, B2).
-* bias + integrator with the loop closed in the bench: comparator with hysteresis +/- delta_loop and
-* delay t_cmp, sampler at CLK, references +/- I_ref into SUM. Input through the electrode model.
-* Each trial writes U = v(out) to range_<sign>_<nA>.txt; the post script judges them (fs_na).
+* range: largest input magnitude, each sign, that keeps U inside VREF +/- V_sw
+* ------------------------------------------------------------------------------------------------
+* range.sp: input range with the loop closed in the bench
+* ------------------------------------------------------------------------------------------------
 .include conditions.sp
 .options reltol=1e-4 abstol=1e-13 vntol=1e-6
+
+* The bench closes the loop itself until the comparator, sampler and references are joined in the
+* channel: a hysteretic comparator of +/- delta_loop and delay t_cmp, a sampler at CLK and references
+* of +/- I_ref into SUM. Each trial writes U to range_<sign>_<nA>.txt for the post script.
+
 * Periods of pre-roll (not judged) and of steady state (judged), counts not times. With the electrode
 * at IIN the loop cycles slowly (about 100 periods at tt): 150 judged periods hold more than one cycle.
-.param n_pre = 50
+.param n_pre   = 50
 .param n_judge = 150
 .csparam vref_c = {vref}
 .csparam vsw_c = {v_sw}
