@@ -1,5 +1,5 @@
 * integrator: open-loop DC gain of bias + integrator_ota over the window VREF +/- V_sw
-* (architecture, sections 3 to 5; design review O3, O4). Prints gain_db, the lowest over the window.
+* Prints gain_db, the lowest over the window.
 .include conditions.sp
 .options reltol=1e-5 abstol=1e-15
 .csparam vref_c = {vref}
@@ -12,7 +12,7 @@ xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut avdd 0 inp inn out vbp vcp vcn vbn integrator_ota
 * INP sits at VREF and carries the AC stimulus.
 vinp inp 0 dc {vref} ac 1
-* Servo: DC feedback through a huge L holds v(out) = target; the huge C grounds INN for AC.
+* Servo: DC feedback through a huge L holds v(out) near its target; the huge C grounds INN for AC.
 vshift shift 0 0
 efb fb 0 out shift 1
 lfb fb inn 1e12
@@ -29,6 +29,14 @@ let k = 0
 while k < npts
   let vt = vref_c - vsw_c + 2*vsw_c*k/(npts - 1)
   let sh = vt - vref_c
+  alter vshift dc = sh
+  op
+  set vo_s = $&v(out)
+  destroy all
+  * Second op with the shift less the first one's miss. The follower alone leaves out off its
+  * target by about 0.85 V / A at the window's edges, which a low gain A would count as a miss.
+  let vo = $vo_s
+  let sh = sh - (vo - vt)
   alter vshift dc = sh
   op
   set vo_s = $&v(out)

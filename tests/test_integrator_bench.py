@@ -1,6 +1,6 @@
 """The integrator bench's gain figure on stand-in cells of known gain (a second simulation of the
-measurement): the lowest gain is picked in both orders, a reading just under 60 dB reads as such, and
-an amplifier that can't reach the window, or a missing include, gives no gain_db."""
+measurement): the lowest gain is picked in both orders, readings just under 60 dB and far under it
+read as such, and an amplifier that can't reach the window, or a missing include, gives no gain_db."""
 import re
 import shutil
 import subprocess
@@ -59,6 +59,11 @@ def test_lowest_gain_in_both_orders(tmp_path, a_lo, a_hi):
 def test_reading_just_under_the_limit(tmp_path):
     values, out = run_bench(tmp_path, 10 ** (59.9 / 20), 10 ** (59.9 / 20))
     assert values == [pytest.approx(59.9, abs=0.02)], out[-2000:]
+
+
+def test_reading_far_under_the_limit(tmp_path):
+    values, out = run_bench(tmp_path, 10 ** (50 / 20), 10 ** (50 / 20))  # out needs 2.7 mV at INN at the edges
+    assert values == [pytest.approx(50.0, abs=0.02)], out[-2000:]
 
 
 def test_window_not_reached_gives_no_figure(tmp_path):
