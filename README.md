@@ -31,7 +31,7 @@ and the pending list.
 ## Layout
 | folder | what |
 |---|---|
-| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), layout.py (rows, tracks, spines, labels), placement.py (groups in columns around shared channels), netlist.py, rings.py (ring check), primitives/, blocks/ (layout plans read from the schematics), benches/ (post scripts) |
+| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), layout.py (rows, tracks, spines, labels), placement.py (groups in columns around shared channels), netlist.py, rings.py (ring check), drc.py (Magic's full rules on one built cell), primitives/, blocks/ (layout plans read from the schematics), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
 | signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), their implementation file channel.cells.toml, the locked limits, pending |
