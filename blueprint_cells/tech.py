@@ -79,7 +79,8 @@ VIA2_PAD = VIA2 + 2 * VIA2_ENC2  # via2 landing on met2 (0.37)
 VIA3 = 0.20           # via3.1
 VIA3_PAD = 0.40       # via3 landing on met3 and met4 (via3.4 / met4 enclosure 0.065, margin)
 M3_ISLAND = 0.50      # a lone met3 landing, square: met3.6 minimum area 0.24 um2
-MIM_GAP = 1.5         # gap between neighbouring MIM units' bottom plates (met3.2 0.3, capm.2a 0.84, margin)
+MIM_GAP = 1.5         # gap between neighbouring MIM units' bottom plates: capm.11 asks 1.34 from a MIM cap
+                      # to the next unit's plate, and a cap sits as little as 0.20 inside its own: 1.14, margin
 M4_STRAP = 0.6        # met4 strap of the top plates (met4.1 0.3, margin)
 
 # Routing grid of the library (um): met2 tracks, met1 stubs and spines.

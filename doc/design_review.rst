@@ -304,7 +304,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - The fault takes a tenth of the total width, two 4 um devices becoming one 0.8 um device,
        at L = 0.5 um. The patched OTA must be confirmed under 60 dB at ss, -40 C on the schematic
        before the fault is entered.
-     - Comes with issue 8 (fault gain_cascode_short, which must fail integrator_gain).
+     - The patched OTA reads 54.13 dB at ss_3v0_m40 and 54.80 dB at ss_3v6_m40 on the schematic,
+       49.58 dB at its lowest, and gain_cascode_short is caught by integrator_gain before and
+       after extraction (integrator_ota and bias design note, section 9, runs K, L and Q).
    * - R4
      - At the low range the code measures the comparator's threshold
      - At a 50 pA reference one code is a fraction of a millivolt on the bank. A conversion

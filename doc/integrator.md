@@ -182,3 +182,34 @@ The figures after the change are given below.
 - G: `signoff sim signoff/channel.toml integrator -j 8` and the same with `--schematic`, 2026-12-22.
 - H: `signoff sim signoff/channel.toml range -j 8` and the same with `--schematic`, 2026-12-22.
 - E2: `make layout`, 2026-12-22.
+
+## 9. Planted fault mim_spacing_cut
+
+The fault moves one active unit of the bank, xm_cb1_1, 1 um toward its right-hand neighbour
+xm_cb2_1 once the array is drawn. The moved unit's bottom plate then lies 0.70 um from the
+neighbour's MIM cap, where capm.11 asks 1.34 um of MiM cap to unrelated metal3. The drawn array
+keeps 1.70 um there, 1.5 um between bottom plates and the neighbour's 0.20 um of metal3 beyond its
+MIM cap on that side, so capm.11 and not capm.2a (0.84 um between MIM caps, 3.36 um drawn) is the
+rule that binds the unit pitch.
+
+The table below gives the checks on the clean and the patched cap_bank.
+
+| check | clean | fault | run |
+|---|---|---|---|
+| Magic's full rules on cap_bank, flattened | no violation | 203 markers of capm.11, no other rule | N |
+| signoff's drc on cap_bank, inside the faults check | pass | fail, cap_bank/capm.11, 204 markers | M |
+| fault mim_spacing_cut (fails = drc) | | not counted as caught | M, P |
+| fault mim_spacing_cut_magic (Magic's full rules on cap_bank as its command) | | caught, exit 1 with capm.11 | P |
+
+signoff counts a drc item that the clean run lacks, here cap_bank/capm.11, only when no item of
+the clean drc is in error, and references and channel are in error until they are drawn. The fault
+therefore stands on the pending list with a reason that starts 'tool:', and mim_spacing_cut_magic
+stands in for it in both runs. The pre-extraction run has no layouts for drc, so mim_spacing_cut
+runs only after extraction.
+
+- N: `python3 -m blueprint_cells.drc build/gds/cap_bank.gds`, 2026-12-22, on the layout from
+  `make layout` and on that of a copy of the project with tests/faults/mim_spacing_cut.patch applied.
+- M: `signoff run signoff/channel.toml --only faults -j 2`, 2026-12-22, before
+  mim_spacing_cut_magic was added (integrator_ota and bias design note, section 9).
+- P: `signoff run build/fault_check/mim.toml --only faults -j 1`, 2026-12-22, a scratch
+  configuration holding the library of signoff/channel.cells.toml and the two MIM faults only.

@@ -132,3 +132,62 @@ NMOS side is as strong as the PMOS side only because its cascode is long.
   above that at AVDD = 3.0 V.
 - 41 units in integrator_ota, one over the count aimed at; the tail's seventh unit buys the output
   current's margin (section 4).
+
+## 9. Planted fault gain_cascode_short
+
+The fault puts the four cascodes (xcasc_nl, xcasc_nr, xcasc_pl, xcasc_pr) at W/L 0.8/0.5 um with
+m = 1, minimum L and a tenth of their total W. The layout is drawn from the schematic, so the
+patched copy's extracted netlist carries the same devices, eight units of 0.8/0.5 um with the
+mirror's dummies. Both branches change together, because the layout draws one cascode size per
+mirror.
+
+The table below gives integrator.gain_db per corner in dB, clean after extraction (run J) and with
+the fault on the schematic and after extraction (run K), against the 60 dB floor.
+
+| corner | clean, after extraction | fault, schematic | fault, after extraction |
+|---|---|---|---|
+| tt | 81.52 | 57.57 | 57.57 |
+| ss_3v0_m40 | 80.34 | 54.13 | 54.13 |
+| ss_3v0_125 | 78.88 | 55.28 | 55.28 |
+| ss_3v6_m40 | 81.42 | 54.80 | 54.80 |
+| ss_3v6_125 | 79.37 | 55.72 | 55.71 |
+| ff_3v0_m40 | 80.86 | 58.54 | 58.54 |
+| ff_3v0_125 | 79.56 | 57.85 | 57.85 |
+| ff_3v6_m40 | 81.77 | 59.01 | 59.01 |
+| ff_3v6_125 | 80.15 | 58.19 | 58.19 |
+| sf_3v0_m40 | 79.38 | 60.54 | 60.54 |
+| sf_3v0_125 | 79.36 | 59.24 | 59.24 |
+| sf_3v6_m40 | 81.13 | 61.01 | 61.01 |
+| sf_3v6_125 | 79.97 | 59.56 | 59.56 |
+| fs_3v0_m40 | 81.53 | 49.58 | 49.58 |
+| fs_3v0_125 | 79.88 | 53.11 | 53.10 |
+| fs_3v6_m40 | 82.38 | 50.43 | 50.43 |
+| fs_3v6_125 | 80.43 | 53.69 | 53.69 |
+
+The fault falls under 60 dB at both slow, cold corners (54.13 dB at ss_3v0_m40, 54.80 dB at
+ss_3v6_m40) and at 15 of the 17, lowest 49.58 dB at fs_3v0_m40, each at the window's lower edge
+(0.65 V). Extraction adds capacitance only, so the DC
+gain moves by under 0.01 dB. Run L caught the fault on the schematic and run Q after extraction.
+
+The integrator bench takes a second operating point at each target, with the servo's shift
+corrected by the first point's miss. A follower alone leaves the output about 0.85 V / A off its
+target at the window's edges, so with the fault the bench first missed its targets by over 2 mV at
+fs_3v0_m40, fs_3v6_m40 and fs_3v6_125 and gave no figure there. signoff counts a row with no figure
+as an error, not a catch. The clean figures moved by under 5 mdB at every corner (78.880 against
+78.883 dB at ss_3v0_125, run J against run J0).
+
+- J: `signoff sim signoff/channel.toml integrator -j 2 --samples 0`, 2026-12-22, with the corrected
+  servo.
+- J0: the same command on the same layouts earlier that day, with the follower alone.
+- K: the same, with and without `--schematic`, in a copy of the project with
+  tests/faults/gain_cascode_short.patch applied and `make layout` run, 2026-12-22.
+- L: `signoff run signoff/channel_pre.toml --only faults -j 2`, 2026-12-22. integrator_gain/schematic
+  caught the fault with 49.58 dB at fs_3v0_m40 and 15 of 17 values under 60 dB.
+- M: `signoff run signoff/channel.toml --only faults -j 2`, 2026-12-22. With --only, signoff runs
+  the whole spec check on the clean project as the fault's baseline, here on one core, and it
+  stopped that after 60 minutes, so the fault stood in error. A whole run takes the baseline from
+  its own spec check.
+- Q: `signoff run build/fault_check/gain.toml --only faults -j 2`, 2026-12-22, a scratch
+  configuration holding the library of signoff/channel.cells.toml, the integrator bench and this
+  fault only. integrator_gain caught the fault after extraction with 49.58 dB at fs_3v0_m40 and 15
+  of 17 values under 60 dB, where the clean project passed.
