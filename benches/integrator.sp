@@ -16,7 +16,7 @@ xbias avdd_bias 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut  avdd_ota  0 inp inn out vbp vcp vcn vbn integrator_ota
 * INP sits at VREF and carries the AC stimulus.
 vinp inp 0 dc {vref} ac 1
-* Servo: DC feedback through a huge L holds v(out) = target; the huge C grounds INN for AC.
+* Servo: DC feedback through a huge L holds v(out) near its target; the huge C grounds INN for AC.
 vshift shift 0 0
 efb fb 0 out shift 1
 lfb fb inn 1e12
@@ -38,6 +38,14 @@ let k = 0
 while k < npts
   let vt = vref_c - vsw_c + 2*vsw_c*k/(npts - 1)
   let sh = vt - vref_c
+  alter vshift dc = sh
+  op
+  set vo_s = $&v(out)
+  destroy all
+  * Second op with the shift less the first one's miss. The follower alone leaves out off its
+  * target by about 0.85 V / A at the window's edges, which a low gain A would count as a miss.
+  let vo = $vo_s
+  let sh = sh - (vo - vt)
   alter vshift dc = sh
   op
   set vo_s = $&v(out)

@@ -79,6 +79,11 @@ def test_reading_just_under_the_limit(tmp_path):
     assert values == [pytest.approx(59.9, abs=0.02)], out[-2000:]
 
 
+def test_reading_far_under_the_limit(tmp_path):
+    values, out = gain(tmp_path, 10 ** (50 / 20), 10 ** (50 / 20))  # out needs 2.7 mV at INN at the edges
+    assert values == [pytest.approx(50.0, abs=0.02)], out[-2000:]
+
+
 def test_window_not_reached_gives_no_figure(tmp_path):
     values, out = gain(tmp_path, 1e4, 1e4, clamp=0.5)  # V_sw is 0.88 V: the edges are out of reach
     assert values == [] and "ERROR" in out

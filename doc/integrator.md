@@ -182,3 +182,23 @@ The figures after the change are given below.
 - G: `signoff sim signoff/channel.toml integrator -j 8` and the same with `--schematic`, 2026-12-22.
 - H: `signoff sim signoff/channel.toml range -j 8` and the same with `--schematic`, 2026-12-22.
 - E2: `make layout`, 2026-12-22.
+
+## 9. Planted fault mim_spacing_cut
+
+The fault moves one active unit of the bank, xm_cb1_1, 1 um toward its right-hand neighbour
+xm_cb2_1 once the array is drawn. The moved unit's bottom plate then lies 0.70 um from the
+neighbour's MIM cap, where capm.11 asks 1.34 um of MiM cap to unrelated metal3. The drawn array
+keeps 1.70 um there, 1.5 um between bottom plates and the neighbour's 0.20 um of metal3 beyond its
+MIM cap on that side, so capm.11 and not capm.2a (0.84 um between MIM caps, 3.36 um drawn) is the
+rule that binds the unit pitch.
+
+The patched cap_bank fails signoff's drc with 202 markers of capm.11 and no other rule, where the
+clean one passes (run Q). An earlier try counted no catch, because references and channel stood in
+the library undrawn and their drc items were in error (run M). The library now lists only the cells
+drawn, and the two undrawn cells stand on the pending list. The pre-extraction run judges no layout,
+so the fault can't be caught there and stands on the pending list for that run.
+
+- M: `signoff run signoff/channel.toml --only faults -j 2`, 2026-12-22, with references and channel
+  in the library (integrator_ota and bias design note, section 9).
+- Q: `signoff run signoff/channel.toml --only drc -j 2`, 2026-12-22, in a copy of the project with
+  tests/faults/mim_spacing_cut.patch applied and only cap_bank built.
