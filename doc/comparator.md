@@ -1,7 +1,7 @@
 # comparator and sampler: design note
 
 The hysteretic comparator of the loop, with delta set by DSEL, and the sampler that takes its
-decision at CLK. Each figure below names the run that made it (section 10). The layout is described
+decision at CLK. Each figure below names the run that made it (section 11). The layout is described
 in the comparator layout note.
 
 ## 1. How the comparator works
@@ -49,7 +49,7 @@ mV for one unit in sixteen less the node's own wiring and gate capacitance. What
 temperature is the clamp's early trip, 2 to 7 mV, and the lag.
 
 The delta settings are given in the table below. The 10 mV setting uses a 2 x 2 um unit on each
-threshold node, about 11 mV as estimated from the area ratio; it was not simulated (section 9).
+threshold node, about 11 mV as estimated from the area ratio; it was not simulated (section 10).
 
 | DSEL1 | DSEL0 | delta |
 |---|---|---|
@@ -167,9 +167,29 @@ with 20 devices and 6 ports (run E). The comparator is drawn in six columns, eac
 common-centroid in a ring of its own, 255.0 x 104.1 um. Its placement, the wiring of each fast net
 and the coupling of th and tl are in the comparator layout note.
 
-## 9. Not run, and open
+## 9. Planted faults
+
+One patch, tests/faults/hysteresis_short.patch, draws the upper kick driver's output ku as VREF in
+the comparator's layout only, as a metal strap from ku to VREF would. The strap sits at the driver
+because the MIM array refuses a unit with both plates on one net. th then gets no kick and the upper
+threshold sits at VREF. The schematic keeps ku.
+
+The table below gives what each entry of the fault table sees.
+
+| fault | caught by | result |
+|---|---|---|
+| hysteresis_short_lvs | lvs | comparator fails: 5 MIM units in the layout against 6 in the schematic, 53 nets against 54 (run L) |
+| hysteresis_short_delta | delta_pos | not entered: the bench's slow run passed its 10-minute time-out at every corner (run L) |
+
+A time-out ends a run in error, which does not count as a catch, and the 17 corners would cost
+about 170 CPU-minutes a sign-off run. The delta entry waits for the bench to bound its runs by a
+step count. The pre-extraction run judges no layout, so neither entry can fail there.
+
+## 10. Not run, and open
 
 - The 10 mV and the 0 mV settings were not simulated.
+- The comparator bench bounds its runs by signoff's time-out only, not by a count of steps. A comparator
+  without hysteresis keeps its slow run going past ten minutes (section 9).
 - The comparator and sampler draw 275 to 464 nA after extraction against the 250 nA target (run H).
   No change to the design was tried for it.
 - The area is about three times the 8000 um2 budget for comparator and sampler. The four MIM groups
@@ -182,7 +202,7 @@ and the coupling of th and tl are in the comparator layout note.
   0.9 mV over 100 us at ff_3v6_125. Neither was studied further. The droop matters for the
   low range, where a threshold node floats for milliseconds.
 
-## 10. Runs
+## 11. Runs
 
 - A: `signoff sim signoff/channel.toml comparator --schematic -j 8 --samples 0`, 2026-12-22, with the
   cap bank of 20 um units.
@@ -206,3 +226,6 @@ and the coupling of th and tl are in the comparator layout note.
   each setting changed alone against the committed deck, not committed.
 - K: the clean-clone `.ci/run` at commit df59aab with the earlier bench, 2026-12-22: 91.8 s a corner
   after extraction, from the file times of its run folders.
+- L: in a copy of the project with tests/faults/hysteresis_short.patch applied, 2026-12-22:
+  `make layout`, `signoff run signoff/channel.toml --only lvs -j 3` against the same on a clean copy,
+  and `signoff sim signoff/channel.toml comparator -j 3 --samples 0`.
