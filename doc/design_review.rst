@@ -194,8 +194,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - A budget written as counts of runs and periods. Range and supply are short steady-state
        runs, only carry and sweep run whole conversions, noise uses clock-free ramps, and the
        offline corners run in ``make corners``.
-     - Comes with issue 8, which makes CI print the CPU time of each run and runs it on two
-       cores.
+     - .ci/run prints the CPU time of each sign-off run and of the whole run. A clean clone took
+       65.6 CPU-minutes and 37 min 31 s on two cores, against 120 and 60 (README, section 3, run
+       T2). The comparator and range benches were shortened and stay over their budget rows.
    * - B2
      - Clipping sum left out two terms
      - The swing sum left out the amplifier's feed-through when D flips and the comparator's
@@ -280,9 +281,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - A budget by simulated periods. The pre-extraction run takes its own locked limits, with
        major_carry at tt only and no stretch rows. ``make corners`` judges major_carry and
        code_accuracy at every extreme before and after extraction.
-     - The locked limits of the pre-extraction run and of ``make corners`` are in the
-       repository. The configurations that run them and the CPU time of each run come with
-       issue 8.
+     - signoff/channel_pre.toml, signoff/channel_mc.toml and signoff/channel_corners.toml run
+       their locked limits, the last two through ``make mc500`` and ``make corners``, both ways.
+       Each bench's runs and CPU time are in the README, section 3 (runs T1 and T2).
    * - R2
      - The power split asks for an OTA that cannot deliver its current
      - A folded cascode draws twice its sink current, and each sink must exceed the output
@@ -383,8 +384,6 @@ cover it brings.
 
    * - issue or work
      - rows
-   * - issue 8, sign-off housekeeping
-     - B1, R1, R3, the block currents of R2, and ``make mc500`` for L3
    * - issue 9, references fed from IREF
      - L2, L3, S3, R4, R5, C3
    * - issue 10, input buffer

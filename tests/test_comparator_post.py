@@ -67,9 +67,8 @@ def write_run(folder, name, corners, t_end, dp, dn, td_r, td_f, clock=True, d_st
     return f"run {name} " + " ".join(files)
 
 
-def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=None, n=10, step_mv=1.5, n_lo=4):
-    """A run folder as the deck writes it: the slow triangle, then a search per loop slope whose candidate edges
-    step by step_mv in U from n_lo steps below the crossing (rises and falls each aligned to their own edge)."""
+def slow_run(folder, dp, dn, td_r, td_f):
+    """The manifest's conditions and slopes, then the slow triangle's run and its windows."""
     lines = [f"vref {VREF}", f"vdd {VDD}", f"t_clk {T}"] + [f"slope {k} {v:g}" for k, v in SLOPES.items()]
     s0 = SLOPES["s0"]
     t1, t2, t3 = 2 * A / s0, 4 * A / s0, 6 * A / s0
@@ -78,6 +77,13 @@ def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=Non
     for t0, t1_ in ((0, t1), (t2, t3)):
         lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e}")
     lines.append(f"window static s0 fall {t1 + 50e-9:.9e} {t2 - 50e-9:.9e}")
+    return lines
+
+
+def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=None, n=10, step_mv=1.5, n_lo=4):
+    """A run folder as the deck writes it: the slow triangle, then a search per loop slope whose candidate edges
+    step by step_mv in U from n_lo steps below the crossing (rises and falls each aligned to their own edge)."""
+    lines = slow_run(folder, dp, dn, td_r, td_f)
     for name in ("s1", "s2"):
         s = SLOPES[name]
         tr, dt = 2 * A / s, step_mv * 1e-3 / s
@@ -109,14 +115,7 @@ def make_bank_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, n_bank=4, n_lo=
     and a fall per loop slope, sampler k clocking once per ramp at OUT's crossing plus (k - n_lo) steps;
     samplers after the first read OUT delay later, and clock delay later too; stray = (k, t) flips sampler
     k's D at t, away from its edges."""
-    lines = [f"vref {VREF}", f"vdd {VDD}", f"t_clk {T}"] + [f"slope {k} {v:g}" for k, v in SLOPES.items()]
-    s0 = SLOPES["s0"]
-    t1, t2, t3 = 2 * A / s0, 4 * A / s0, 6 * A / s0
-    corners = [(0.0, VREF - A), (t1, VREF + A), (t2, VREF - A), (t3, VREF + A), (t3 + T, VREF + A)]
-    lines.append(write_run(folder, "static", corners, t3 + T, dp, dn, td_r, td_f, clock=False))
-    for t0, t1_ in ((0, t1), (t2, t3)):
-        lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e}")
-    lines.append(f"window static s0 fall {t1 + 50e-9:.9e} {t2 - 50e-9:.9e}")
+    lines = slow_run(folder, dp, dn, td_r, td_f)
 
     # Search run: s1 rise, s1 fall, s2 rise, s2 fall, each ramp 2 T after the last.
     corners, ramps, t = [(0.0, VREF - A)], [], 2 * T

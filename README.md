@@ -46,7 +46,35 @@ CI runs `make test`, `make layout` and both sign-off runs, the post-extraction r
 time, and the whole run's CPU time closes the log. The specification gives CI 60 minutes on two
 cores, 120 CPU-minutes in all.
 
-TIMING_TABLE
+The table below gives each bench's cost in the clean-clone run at commit 2a4c321 on six cores
+(run T1): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
+row in the architecture's time budget. A run's seconds are its wall time on one core with six runs
+at once, from the file times of its run folder.
+
+| bench | runs, post / pre | seconds a run, post / pre | CPU-minutes, post / pre | budget row, post |
+|---|---|---|---|---|
+| comparator | 57 / 17 | 42.2 / 25.3 | 40.1 / 7.2 | 7.5 |
+| range | 17 / 17 | 46.2 / 22.6 | 13.1 / 6.4 | 4 |
+| integrator | 17 / 17 | 3.1 / 1.4 | 0.9 / 0.4 | 1.5 |
+
+The runs as a whole are given in the next table.
+
+| run | wall | CPU-minutes, user and system |
+|---|---|---|
+| post-extraction sign-off, six cores (T1) | 10 min 19 s | 55.2 |
+| pre-extraction sign-off, six cores (T1) | 2 min 53 s | 12.6 |
+| whole `.ci/run`, six cores (T1) | 13 min 57 s | 68.6 |
+| whole `.ci/run`, two cores under `taskset -c 0,1` (T2) | 37 min 31 s | 65.6 |
+
+The comparator and range benches stay over their budget rows, five and three times. The comparator
+bench was cut from 92 s a run by deciding each ramp with four samplers clocked from OUT's own
+crossing (comparator design note, section 6), the range bench from 66 s by a coarser step limit that
+left every trial's extremes within 0.3 mV. The planted faults took 48 s and 24 s of wall time
+in the two runs, since signoff takes the run's own rows as their clean baseline.
+
+- T1: `CI=true HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` on a clean clone, 2026-12-22.
+- T2: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on another clean clone of the same
+  commit at the same time, 2026-12-22.
 
 `make mc500` and `make corners` run nothing that CI runs. Their rows that can't be met yet (the
 references and the conversions are not built) stand in signoff/pending.

@@ -53,7 +53,7 @@ the OTA cascodes' by about 0.2 V, which is the sinks' V_DS and the loads' V_SD. 
 the comparator's own NMOS and PMOS diodes, each fed at 50 nA. Every gate is therefore a mirror of
 the master and there is no zero-current state but the master's own.
 
-The bias draws seven master units with the master itself, 350 nA by hand and 365.4 nA at tt (runs
+The bias draws seven master units with the master itself, 350 nA from the branch ratios and 365.4 nA at tt (runs
 E, F), against a target of 150 nA (section 4).
 
 ## 3. Sizes
