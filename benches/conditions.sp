@@ -10,6 +10,10 @@
 .param vref = 1.5
 * Master bias current, from outside into IBIAS (counted in the supply current).
 .param ibias = 50n
+* Reference current into IREF at the +/-100 nA range and at the 50 pA reference. The references
+* mirror it about four times (125 nA and 50 pA at tt).
+.param iref     = 31n
+.param iref_low = 12.5p
 * Cap bank and comparator codes of the +/-100 nA range: cap_code 7 is the bank's largest setting
 * (8 units); dsel_code 2 (DSEL1 high, DSEL0 low) is the comparator's 100 mV setting.
 .param cap_code = 7
