@@ -6,7 +6,7 @@ SIGNOFF   ?= signoff
 BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler
 INSTALLED := build/.installed
 
-.PHONY: layout signoff signoff-pre mc500 corners test check-rings
+.PHONY: layout signoff signoff-pre mc500 corners test check-rings study
 
 # Python packages of pyproject.toml
 # Installed again only when pyproject.toml changes. layout and check-rings do not depend on it,
@@ -42,6 +42,16 @@ corners: $(INSTALLED) layout
 # Each protected group in the single hole of a closed ring of its type
 check-rings: layout
 	$(PYTHON) -m blueprint_cells.rings build/gds
+
+# A study deck at tt on the schematics: make study DECK=benches/studies/NAME.sp
+# The deck runs in build/study/ with the kit's models and every cell's schematic before it.
+study:
+	@test -n "$(DECK)" || { echo "study: give DECK=benches/studies/NAME.sp"; exit 1; }
+	@mkdir -p build/study
+	{ head -1 $(DECK); echo ".lib $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  cat cells/*.spice; echo ".param vdd=3.3"; tail -n +2 $(DECK); } > build/study/deck.sp
+	cp benches/conditions.sp build/
+	cd build/study && ngspice -b deck.sp
 
 # Tests
 test: $(INSTALLED)

@@ -2,7 +2,7 @@
 * references.spice: reference source and sink, mirrored from IREF
 * ------------------------------------------------------------------------------------------------
 * Every unit is a chain of twelve 20 um segments on one gate, always on; D steers its drain to OUT
-* or to VCM. Switching the chains at the rail instead left 18 nA flowing 4 us after turn-off.
+* or to VCM. A chain switched at the rail instead still carried 16 nA 4 us after turn-off.
 .subckt references AVDD AVSS IREF D VCM OUT
 * Complement of D for the steering switches
 xinv_n db D AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
