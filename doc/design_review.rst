@@ -154,8 +154,11 @@ The table below lists every finding with its case, severity, fix and cover.
      - The references bench also runs D patterns and prints the charge per toggle, and the
        model takes it. The switching scheme at the 125 nA reference is chosen from that
        charge.
-     - Comes with issue 9 (the references bench and its charge per toggle) and the sequencer,
-       counter and model issue, not filed yet, which takes the charge into dnl.
+     - The references bench prints the charge of each rising and falling edge and the mean
+       charge per toggle at 125 nA and at 50 pA, and a second simulation on a 1 ns step agrees
+       at tt (references design note, sections 5 and 6). Toggle switching is chosen at 125 nA
+       (section 5). The model that takes the charge into dnl comes with the sequencer, counter
+       and model issue, not filed yet.
    * - L3
      - Mismatch sampled only at tt, 27 C, and a 500-sample run that judged nothing
      - Weak-inversion mismatch grows as the thermal voltage falls, so a 3 sigma inside the
@@ -165,9 +168,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - CI samples tt and each process at 3.0 V and -40 C. ``make mc500`` runs a locked
        configuration, 500 samples at those corners and 40 at the other twelve, under signoff's
        own verdict.
-     - The locked row ref_mismatch_mc samples tt and each process at 3.0 V and -40 C. Its bench
-       comes with issue 9. ``make mc500`` and its configuration come with issue 8, and its
-       first run with issue 9.
+     - ref_mismatch_mc is met at its five corners before and after extraction in CI, and
+       ``make mc500`` has been run once after extraction and on the schematics (references
+       design note, sections 6 and 8).
    * - L5
      - Delta measured on slow ramps only
      - The loop sees delta plus the slope times the comparator's delay. At the slow, cold, low
@@ -269,9 +272,10 @@ The table below lists every finding with its case, severity, fix and cover.
      - Pin IREF sets the references and the buffer's bias pair alone, and IBIAS keeps the
        amplifier and comparator at design bias. Bench ``low`` converts 0, +/-10 and +/-25 pA
        and measures the leakage at IIN at 27 and 125 C.
-     - Comes with issue 9 (pin IREF and the references fed from it) and later issues (the
-       low-range bench and the leakage). No bench of the project measures the leakage at IIN
-       yet (integrator design note, section 7).
+     - The references take their current from IREF alone and give 49 to 52 pA at the 50 pA
+       reference with IBIAS unchanged (references design note, section 6). The low-range
+       bench and the leakage at IIN come with later issues. No bench of the project measures
+       the leakage at IIN yet (integrator design note, section 7).
    * - R1
      - The CI budget added up past its limit
      - The budget table's own column exceeded the limit. At the extracted integrator's
@@ -332,8 +336,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - The references bench measures the charge per edge at 125 nA and at 50 pA. The low range
        toggles only, with half-size dummy switches in antiphase, and the model takes the rest.
        The low range stays pending until its error is under one code.
-     - Comes with issue 9 (the charge per edge at both references and the dummies) and later
-       issues (the low range and the model).
+     - The references carry the half-size dummies and toggle only. Their bench measures the
+       charge per edge at 125 nA and at 50 pA (references design note, section 6). The low
+       range and the model come with later issues, and low_range stays on the pending list.
    * - C1
      - The amplifier is too slow to integrate with the 1 nF electrode on its summing node
      - At tt the input pair's transconductance makes the summing node look many times the
@@ -384,8 +389,6 @@ cover it brings.
 
    * - issue or work
      - rows
-   * - issue 9, references fed from IREF
-     - L2, L3, S3, R4, R5, C3
    * - issue 10, input buffer
      - S1, C1
    * - issue 11, channel laid out whole

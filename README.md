@@ -37,6 +37,7 @@ The other jobs are given in the table below.
 | `make check-rings` | each protected group in the single hole of a closed tap ring of its type |
 | `make mc500` | signoff/channel_mc.toml, the offline Monte Carlo rows, after extraction and then on the schematics |
 | `make corners` | signoff/channel_corners.toml, the offline corner rows of the conversions, both ways |
+| `make study DECK=benches/studies/NAME.sp` | one study deck at tt on the schematics, in build/study/ |
 | `.ci/run` | what CI runs: the tests, the layouts, both sign-off runs and the pending list |
 
 ## 3. Tests and sign-off
