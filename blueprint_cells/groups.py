@@ -31,20 +31,22 @@ def draw_group(cell, group, x0, y0):
     """Draw group with its ring's outer lower-left corner at x0, y0 (dbu); fills group.tracks and group.box.
 
     Each net of a row runs on a met2 track, source and drain tracks below the row and gate tracks
-    above, reached by met1 stubs.
+    above, reached by met1 stubs. Joined nets and tied dummies are wired in place instead.
     """
     lo.check_group(group)
+    joined = lo.joins(group)
     layout = cell.layout()
     pitch, tw = dbu(tech.TRACK_PITCH), dbu(tech.TAP_W)
     gap, row_gap = dbu(tech.DEVICE_GAP), dbu(tech.ROW_GAP)
     inner_x = x0 + tw + dbu(tech.RING_GAP)
     y = y0 + tw + dbu(0.45)
-    tracks, right_edge, units = [], inner_x, []
-    for row in group.rows:
+    tracks, right_edge, units, strips, ties = [], inner_x, [], {}, []
+    for r, row in enumerate(group.rows):
         # Track heights of the row's nets
         cells = [magic.load_device(layout, u.kind, u.w, u.l) for u in row]
-        sd_nets = lo.ordered(dict.fromkeys(n for u in row for n in (u.left, u.right)), group.order)
-        gate_nets = lo.ordered(dict.fromkeys(u.gate for u in row), group.order)
+        routed = [u for u in row if not lo.tied(group, u)]
+        sd_nets = lo.ordered(dict.fromkeys(n for u in routed for n in (u.left, u.right) if n not in joined), group.order)
+        gate_nets = lo.ordered(dict.fromkeys(u.gate for u in routed), group.order)
         sd_y = {net: y + pitch // 2 + i * pitch for i, net in enumerate(sd_nets)}
         y += len(sd_nets) * pitch + row_gap
 
@@ -68,9 +70,15 @@ def draw_group(cell, group, x0, y0):
 
         # Stubs and vias onto the tracks
         spans = {}
-        for unit, dev, _, trans in placed:
+        for k, (unit, dev, _, trans) in enumerate(placed):
             left, right, gate = (trans * b for b in _terminals(dev))
+            strips[(r, k)] = (left, right, gate)
+            if lo.tied(group, unit):
+                ties.append((r, k, "left" if k == 0 else "right"))
+                continue
             for strip, net in ((left, unit.left), (right, unit.right)):
+                if net in joined:
+                    continue
                 cx = strip.center().x
                 lo.rect(cell, "met1", db.Box(strip.left, sd_y[net] - dbu(tech.PAD_Y) // 2, strip.right, strip.bottom + 1))
                 lo.via1(cell, cx, sd_y[net])
@@ -96,6 +104,10 @@ def draw_group(cell, group, x0, y0):
     lo.via1(cell, cx, cy)
     tracks.append(lo.Track(group.ring_net, cy, cx, cx))
 
+    # Joined nets and tied dummies
+    join_in_place(cell, joined, strips)
+    tie_to_ring(cell, ties, strips, ring_box)
+
     # Implants over the units
     # One box over the group, inside the ring's own implant, so neighbouring units leave no sliver
     # between them (nsdm.1, psdm.1, hvntm.2).
@@ -114,6 +126,44 @@ def draw_group(cell, group, x0, y0):
     if group.kind == "pfet":
         lo.rect(cell, "nwell", group.box)
     return group
+
+
+JOIN_W    = 0.23  # um, met1 of a join: the strips' own width
+JOIN_KEEP = 0.17  # um from a join beside a strip to the device's gate strip (met1.2 0.14, margin)
+
+
+def join_in_place(cell, joined, strips):
+    """met1 joins of the joined nets: a bridge across the gap between two neighbours' facing strips,
+    or a bar from a strip up to the same strip of the row above.
+
+    The bar runs just outside the strip, since the strip's own line upward passes the gate strip's
+    end 0.05 um away.
+    """
+    w, keep = dbu(JOIN_W), dbu(JOIN_KEEP)
+    for net, where in joined.items():
+        if where[0] == "beside":
+            _, r, k = where
+            a, b = strips[(r, k)][1], strips[(r, k + 1)][0]
+            lo.rect(cell, "met1", db.Box(a.left, max(a.bottom, b.bottom), b.right, min(a.top, b.top)))
+            continue
+        _, r, k, side = where
+        low, gate = strips[(r, k)][0 if side == "left" else 1], strips[(r, k)][2]
+        high = strips[(r + 1, k)][0 if side == "left" else 1]
+        x = gate.left - keep - w if side == "left" else gate.right + keep
+        lo.rect(cell, "met1", db.Box(x, low.bottom, x + w, high.top))
+
+
+def tie_to_ring(cell, ties, strips, ring_box):
+    """Tie each dummy at a row's end to the ring beside it: met1 over the whole unit, a bar to the
+    ring's side and an mcon onto the ring's li."""
+    half = dbu(tech.TAP_W) // 2
+    for r, k, side in ties:
+        left, right, gate = strips[(r, k)]
+        lo.rect(cell, "met1", db.Box(left.left, min(left.bottom, right.bottom), right.right, gate.top))
+        x = ring_box.left + half if side == "left" else ring_box.right - half
+        y = left.center().y
+        lo.mcon(cell, x, y)
+        lo.rect(cell, "met1", db.Box(min(x, left.left), left.bottom, max(x, right.right), left.top))
 
 
 def draw_into(sub, group, x0, y0):

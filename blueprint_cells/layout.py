@@ -44,7 +44,10 @@ class Group:
     """Rows of units of one kind in one ring; ring_net is the well or substrate net the ring ties.
 
     A row's tracks follow its units' order, except that nets named in order come first, bottom up,
-    in the order given (a quiet net between two gates keeps them apart).
+    in the order given (a quiet net between two gates keeps them apart). A net of joined takes no
+    track: it joins two neighbours of one row, or the same strip of two rows alike and one above the
+    other, in place. With tie_dummies, a dummy on the ring net at a row's end is tied to the ring
+    beside it and takes no track either.
     """
     name: str
     kind: str
@@ -53,6 +56,8 @@ class Group:
     tracks: list = field(default_factory=list)
     box: db.Box = None
     order: tuple = ()
+    joined: tuple = ()
+    tie_dummies: bool = False
 
 
 # ---------------------------------------------------------------- drawing helpers
@@ -130,6 +135,42 @@ def check_group(group):
             if unit.bulk != group.ring_net:
                 raise LayoutError(f"group {group.name}: unit {unit.name} bulk {unit.bulk}, ring ties {group.ring_net}")
             magic.check_params(unit.kind, unit.w, unit.l)
+    joins(group)
+
+
+def tied(group, unit):
+    """Whether the unit is a dummy that the group ties to its ring in place."""
+    return group.tie_dummies and unit.dummy and {unit.left, unit.gate, unit.right} == {group.ring_net}
+
+
+def joins(group):
+    """Where each joined net is drawn: ("beside", row, k) joins unit k's right strip to unit k + 1's
+    left strip; ("above", row, k, side) joins that strip of unit k to the same strip in the next row.
+    Refuses joined nets that are not on exactly two such strips, and tied dummies inside a row."""
+    strips, gates = {}, set()
+    for r, row in enumerate(group.rows):
+        for k, unit in enumerate(row):
+            if tied(group, unit):
+                if 0 < k < len(row) - 1:
+                    raise LayoutError(f"group {group.name}: dummy {unit.name} tied to the ring stands inside its row")
+                continue
+            strips.setdefault(unit.left, []).append((r, k, "left"))
+            strips.setdefault(unit.right, []).append((r, k, "right"))
+            gates.add(unit.gate)
+    sizes = lambda row: [(u.w, u.l) for u in row]
+    found = {}
+    for net in group.joined:
+        places = sorted(strips.get(net, []))
+        if net in gates or net == group.ring_net or len(places) != 2:
+            raise LayoutError(f"group {group.name}: joined net {net} is not on exactly two strips and no gate")
+        (ra, ka, sa), (rb, kb, sb) = places
+        if ra == rb and kb == ka + 1 and (sa, sb) == ("right", "left"):
+            found[net] = ("beside", ra, ka)
+        elif rb == ra + 1 and ka == kb and sa == sb and sizes(group.rows[ra]) == sizes(group.rows[rb]):
+            found[net] = ("above", ra, ka, sa)
+        else:
+            raise LayoutError(f"group {group.name}: joined net {net} joins no neighbours and no strips one above the other")
+    return found
 
 
 def ordered(nets, order):

@@ -14,9 +14,12 @@ import klayout.db as db
 
 from . import tech
 
-# (block, group subcell, ring type): the integrator's PMOS input pair sits in an n-tap ring.
+# (block, group subcell, ring type): the integrator's PMOS input pair sits in an n-tap ring, the
+# reference sink's matched nfet chains in a p-tap ring and the source's pfet chains in an n-tap ring.
 PROTECTED = [
     ("integrator", "integrator__xota_pair", "n"),
+    ("references", "references__sink_chains",   "p"),
+    ("references", "references__source_chains", "n"),
 ]
 SEARCH = 3000  # dbu around a group in which tap counts as its ring, open or closed
 

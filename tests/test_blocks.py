@@ -10,6 +10,7 @@ from blueprint_cells import layout as lo
 from blueprint_cells import netlist
 from blueprint_cells.blocks import BLOCKS, PLANS
 from blueprint_cells.blocks.common import Schematic, folded, groups_of, nearest_first, turned
+from blueprint_cells.groups import draw_group
 
 from helpers import label_on_metal, labels, region, ring_holes
 
@@ -113,3 +114,55 @@ def test_turned_rows_swap_every_unit_alike():
     rows = [[lo.Unit("a", "nfet", 1.0, 2.0, "S", "G", "D", "VSS")], [lo.Unit("b", "nfet", 1.0, 2.0, "S", "H", "E", "VSS")]]
     assert [(u.left, u.gate, u.right) for row in turned(rows) for u in row] == [("D", "G", "S"), ("E", "H", "S")]
     assert rows[0][0].left == "S"  # the given rows untouched
+
+
+# ---------------------------------------------------------------- references plan
+
+def drawn_centres(group):
+    """{unit name: twice its centre (x, y), dbu} of the group drawn alone."""
+    layout, cell = lo.new_cell("t")
+    draw_group(cell, group, 0, 0)
+    units = [u for row in group.rows for u in row]
+    return {u.name: (inst.bbox().left + inst.bbox().right, inst.bbox().bottom + inst.bbox().top)
+            for u, inst in zip(units, cell.each_inst())}
+
+
+@pytest.mark.parametrize("name,outer,middle", [("sink_chains", ("sink_a", "sink_b"), "feed"),
+                                               ("source_chains", ("src_a", "src_b"), "pref")])
+def test_references_chains_share_one_centroid_segment_by_segment(name, outer, middle):
+    _, groups = groups_of("references", PLANS)
+    (group,) = [g for g in groups if g.name == name]
+    at = drawn_centres(group)
+    for k in range(1, 13):
+        (xa, ya), (xb, yb), (xm, ym) = (at[f"x{chain}_{k}"] for chain in (*outer, middle))
+        assert xa == xb == xm and ya + yb == 2 * ym, f"segment {k}"
+    # Every series node joined in place, so no track but the rail's, the gate's and the tops'
+    tops = {f"{chain}_x" for chain in (*outer, middle)}
+    assert {t.net for t in group.tracks} == tops | {group.ring_net, group.rows[0][1].gate}
+
+
+def test_references_rings_hold_chains_and_switches_apart():
+    _, groups = groups_of("references", PLANS)
+    names = {g.name: {u.name for row in g.rows for u in row if not u.dummy} for g in groups}
+    assert all(n.startswith(("xsink", "xfeed")) for n in names["sink_chains"])
+    assert all(n.startswith(("xsrc", "xpref")) for n in names["source_chains"])
+    assert len(names["iref_chain"]) == 24
+    assert {g.name: g.ring_net for g in groups} == {"sink_chains": "AVSS", "source_chains": "AVDD", "iref_chain": "AVSS",
+                                                     "switches_n": "AVSS", "switches_p": "AVDD"}
+
+
+@pytest.mark.parametrize("old,new", [("xsink_a_5 sink_a_5 IREF sink_a_4", "xsink_a_5 sink_a_5 IREF sink_a_3"),
+                                     ("xfeed_7 feed_7 IREF feed_6", "xfeed_7 feed_7 vp feed_6"),
+                                     ("xsrc_b_dump VCM D src_b_x", "xsrc_b_dump VCM D src_b_11"),
+                                     ("xpref_3 pref_3 vp pref_2 AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26",
+                                      "xpref_3 pref_3 vp pref_2 AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3"),
+                                     ("xdummy_n OUT D OUT", "xdummy_n OUT D sink_b_7"),
+                                     ("xsink_a_out OUT db sink_a_x AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5",
+                                      "xsink_a_out OUT db sink_a_x AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=2")])
+def test_references_broken_chain_refused(tmp_path, old, new):
+    text = (CELLS / "references.spice").read_text()
+    assert old in text
+    path = tmp_path / "references.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(lo.LayoutError):
+        BLOCKS["references"](path)

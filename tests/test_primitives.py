@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------------------------
-# test_primitives.py: pair, mirror, rings, MIM array and column placement
+# test_primitives.py: pair, mirror, switched source, rings, MIM array, columns
 # ------------------------------------------------------------------------------------------------
 import klayout.db as db
 import pytest
 
 from blueprint_cells import layout as lo
-from blueprint_cells import netlist, placement, standalone, tech
-from blueprint_cells.primitives import cc_pair, mim_array, mirror
+from blueprint_cells import groups, netlist, placement, standalone, tech
+from blueprint_cells.primitives import cc_pair, mim_array, mirror, switched_source
 
 from helpers import label_on_metal, labels, region, ring_holes
 
@@ -90,6 +90,115 @@ def test_mirror_refuses_bad_branches(no_magic, branches):
 def test_mirror_refuses_bad_parameters(no_magic, kw):
     with pytest.raises(ValueError):
         standalone.mirror_casc(**kw)
+
+
+# ---------------------------------------------------------------- switched source
+
+def chain_of(devs, rail, top):
+    """The nets from rail to top along the l=20 segments, each step one segment."""
+    steps = {frozenset((nets[0], nets[2])) for _, nets, _, p in devs if p["l"] == 20.0}
+    path, here = [rail], rail
+    while here != top:
+        (step,) = [s for s in steps if here in s]
+        steps.remove(step)
+        (here,) = step - {here}
+        path.append(here)
+    return path, steps
+
+
+def test_ss_cell_ports_netlist_and_ring():
+    built = standalone.ss_cell()
+    found = labels(built.cell)
+    assert set(found) == {"G", "VSS", "OUT", "DB", "VCM", "D"}
+    assert all(label_on_metal(built.cell, text) for text in found)
+    devs = devices(built, "ss_cell")
+    total = netlist.totals(devs)
+    n = "sky130_fd_pr__nfet_g5v0d10v5"
+    assert sum(v for k, v in total.items() if k[:2] == (n, 20.0) and k[2] == "G") == pytest.approx(12 * 0.84)
+    assert total[(n, 0.5, "DB", "VSS", ("OUT", "X"))] == pytest.approx(0.84)
+    assert total[(n, 0.5, "D", "VSS", ("VCM", "X"))] == pytest.approx(0.84)
+    assert total[(n, 1.0, "VSS", "VSS", ("VSS", "VSS"))] == pytest.approx(4 * 0.84)  # chain rows' end dummies
+    assert total[(n, 0.5, "VSS", "VSS", ("VSS", "VSS"))] == pytest.approx(2 * 0.84)  # switch row's
+    path, left = chain_of(devs, "VSS", "X")
+    assert len(path) == 13 and not left
+    (ring, holes), = ring_holes(built.cell)
+    assert len(holes) == 1
+    assert region(built.cell, "diff").bbox().inside(holes[0])
+
+
+def test_ss_cell_pfet_replica_in_an_nwell():
+    built = standalone.ss_cell("pfet", 1.26, 20.0, segments=24, switches=[("sw", "G", "VSS")])
+    assert set(labels(built.cell)) == {"G", "VDD", "VSS"}
+    devs = devices(built, "ss_cell")
+    assert chain_of(devs, "VDD", "X")[0][-1] == "X"
+    p = "sky130_fd_pr__pfet_g5v0d10v5"
+    assert netlist.totals(devs)[(p, 0.5, "VSS", "VDD", ("G", "X"))] == pytest.approx(1.26)  # the diode's switch
+    (ring, holes), = ring_holes(built.cell)
+    assert len(holes) == 1 and region(built.cell, "diff").bbox().inside(holes[0])
+    assert region(built.cell, "nwell").bbox().contains(ring.bbox().p1)
+
+
+def test_ss_series_nodes_and_end_dummies_take_no_track():
+    rows = switched_source.unit_rows("u", "nfet", 0.84, 20.0, 18, 6, "G", "VSS", "X", [("out", "OUT", "DB"), ("dump", "VCM", "D")])
+    group = lo.Group("ss", "nfet", rows, "VSS", joined=tuple(switched_source.series_nodes("u", 18)), tie_dummies=True)
+    places = lo.joins(group)
+    assert sorted(where[0] for where in places.values()) == ["above"] * 2 + ["beside"] * 15
+    layout, cell = lo.new_cell("ss")
+    groups.draw_group(cell, group, 0, 0)
+    assert {t.net for t in group.tracks} == {"VSS", "G", "X", "OUT", "VCM", "DB", "D"}
+
+
+def test_ss_chain_turns_back_on_each_row():
+    rows = switched_source.chain_rows("u", "pfet", 1.0, 2.0, 12, 4, "G", "VDD", "X", "VDD", dummies=False)
+    assert [[u.name for u in row] for row in rows] == [["xu_1", "xu_2", "xu_3", "xu_4"], ["xu_8", "xu_7", "xu_6", "xu_5"],
+                                                        ["xu_9", "xu_10", "xu_11", "xu_12"]]
+    assert rows[0][0].left == "VDD" and rows[2][-1].right == "X"
+    assert rows[1][-1].right == rows[0][-1].right == "u_4" and rows[1][0].left == rows[2][0].left == "u_8"
+
+
+@pytest.mark.parametrize("kw", [dict(segments=0), dict(segments=49), dict(segments=12.0), dict(segments=True), dict(per_row=0),
+                                dict(per_row=17), dict(per_row=5), dict(w=0.415), dict(l=30.005), dict(l=20.0001),
+                                dict(switch_l=0.495), dict(dummy_l=0.4), dict(gate=""), dict(top=""), dict(gate="VSS"),
+                                dict(top="G"), dict(gate="u_3"), dict(top="u_11")])
+def test_ss_cell_refuses_bad_parameters(no_magic, kw):
+    with pytest.raises(ValueError):
+        standalone.ss_cell(**kw)
+
+
+@pytest.mark.parametrize("switches", [[], [("a", "A", "D"), ("b", "B", "D"), ("c", "C", "D")], [("out", "X", "DB")],
+                                      [("out", "VSS", "DB")], [("out", "OUT", "DB"), ("dump", "OUT", "D")],
+                                      [("out", "OUT", "DB"), ("out", "VCM", "D")], [("out", "OUT", "u_2")], [("", "OUT", "DB")]])
+def test_ss_cell_refuses_bad_switches(no_magic, switches):
+    with pytest.raises(ValueError):
+        standalone.ss_cell(switches=switches)
+
+
+def joined_group(rows, joined, tie=False):
+    unit = lambda name, left, gate, right, dummy=False: lo.Unit(name, "nfet", 1.0, 1.0, left, gate, right, "VSS", dummy)
+    return lo.Group("g", "nfet", [[unit(*u) for u in row] for row in rows], "VSS", joined=joined, tie_dummies=tie)
+
+
+@pytest.mark.parametrize("case,says", [("three strips", "exactly two"), ("gate", "exactly two"), ("apart", "no neighbours"),
+                                       ("rows unalike", "no neighbours"), ("dummy inside", "inside its row")])
+def test_joins_refuse_what_cannot_join_in_place(no_magic, case, says):
+    rows, joined = [[("a", "S", "G", "n"), ("b", "n", "G", "m"), ("c", "m", "G", "D")]], ("n",)
+    if case == "three strips":
+        rows[0][2] = ("c", "n", "G", "D")
+    if case == "gate":
+        rows[0][2] = ("c", "m", "n", "D")
+    if case == "apart":
+        rows = [[("a", "S", "G", "n"), ("b", "x", "G", "m"), ("c", "n", "G", "D")]]
+    if case == "rows unalike":
+        rows = [[("a", "S", "G", "n")], [("b", "D", "G", "n"), ("c", "D", "G", "E")]]
+    if case == "dummy inside":
+        rows[0].insert(1, ("d", "VSS", "VSS", "VSS", True))
+    with pytest.raises(lo.LayoutError, match=says):
+        lo.check_group(joined_group(rows, joined, tie=True))
+
+
+def test_joins_found_beside_and_above(no_magic):
+    group = joined_group([[("a", "S", "G", "n"), ("b", "n", "G", "m")], [("c", "D", "G", "k"), ("d", "k", "G", "m")]], ("n", "m", "k"))
+    assert lo.joins(group) == {"n": ("beside", 0, 0), "m": ("above", 0, 1, "right"), "k": ("beside", 1, 0)}
 
 
 # ---------------------------------------------------------------- guard rings

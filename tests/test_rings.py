@@ -1,4 +1,4 @@
-"""The ring check on small layouts it draws itself, and on the built integrator."""
+"""The ring check on small layouts it draws itself, and on the built integrator and references."""
 import klayout.db as db
 import pytest
 
@@ -97,8 +97,50 @@ def test_missing_group_fails(tmp_path):
         rings.check(tmp_path, PROTECTED)
 
 
-def test_built_integrator_passes(tmp_path):
-    BLOCKS["integrator"]().write_gds(tmp_path / "integrator.gds")
-    (_, _, v), = rings.check(tmp_path)
-    assert v.ok, v.text
-    assert rings.main([str(tmp_path)]) == 0
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every block the check protects, built into one folder."""
+    folder = tmp_path_factory.mktemp("gds")
+    for block in sorted({block for block, _, _ in rings.PROTECTED}):
+        BLOCKS[block]().write_gds(folder / f"{block}.gds")
+    return folder
+
+
+@pytest.mark.parametrize("block", ["integrator", "references"])
+def test_built_block_passes(built, block):
+    protected = [entry for entry in rings.PROTECTED if entry[0] == block]
+    assert protected
+    for _, group, v in rings.check(built, protected):
+        assert v.ok, v.text
+
+
+def test_built_references_protect_both_chain_groups():
+    kinds = {group: want for block, group, want in rings.PROTECTED if block == "references"}
+    assert kinds == {"references__sink_chains": "p", "references__source_chains": "n"}
+
+
+def test_check_rings_passes_on_the_built_blocks(built):
+    assert rings.main([str(built)]) == 0
+
+
+@pytest.mark.parametrize("ring,says", [("gap", "ring open"), ("none", "ring missing"), ("wrong", "ring missing")])
+def test_references_ring_faults_fail(tmp_path, ring, says):
+    """The sink chains' group drawn with its p-tap ring cut, with none, or in an n-tap ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("references")
+    group = layout.create_cell("references__sink_chains")
+    put(group, "diff", db.Box(1000, 1000, 6000, 3000))
+    if ring == "wrong":
+        draw_ring(group, "pfet", db.Box(0, 0, 7000, 4000))
+        put(group, "nwell", db.Box(0, 0, 7000, 4000).enlarged(330, 330))
+    if ring == "gap":
+        draw_ring(group, "nfet", db.Box(0, 0, 7000, 4000))
+        index = layout.layer(*tech.LAYERS["tap"])
+        tap = db.Region(group.shapes(index)) - db.Region(db.Box(3500, -100, 3505, 400))
+        group.shapes(index).clear()
+        group.shapes(index).insert(tap)
+    top.insert(db.CellInstArray(group.cell_index(), db.Trans()))
+    layout.write(str(tmp_path / "references.gds"))
+    (_, _, v), = rings.check(tmp_path, [("references", "references__sink_chains", "p")])
+    assert not v.ok and v.text.startswith(says), v.text
