@@ -74,3 +74,22 @@ The devices are listed in the table below. Every switch is a thick-oxide device 
 The PMOS units are 1.5 times wider than the NMOS ones. At 0.84 um the PMOS units ran out of room
 between AVDD and OUT at ss, 3.0 V, 125 C, where the mismatch read -0.78 %. At 1.26 um the worst
 corner reads -0.10 % (run A).
+
+## 5. Switching at the two references
+
+The references switch on toggles of D at both references, with no return to zero. The bench
+measures the charge that each edge moves into OUT beyond the held currents, over a window of one
+period about the edge.
+
+At the +/-100 nA range each edge moves 6 to 11 fC after extraction, rising edges negative and
+falling edges positive, as the table of section 6 gives. Most of it is the coupling of D and db
+onto OUT through the wiring, and a delay of a few ns between D and the current. A rising and a
+falling edge always alternate, so a conversion collects only their mean per toggle, 0.7 to 1.3 fC.
+That is 0.2 % of a period's reference charge of 500 fC, and a deterministic part of each toggle
+that the model takes. Return to zero would make the edge charge a fixed term per period, but it
+needs a clock phase inside every period and puts two edges into each one. Toggling is kept.
+
+At the 50 pA reference a period moves 0.2 fC. Each edge still moves 5 to 10 fC after extraction,
+and the mean per toggle is 0.7 to 1.2 fC, several codes. On the schematics the edges move 0.6 fC
+and the mean is 0.1 fC (run A). The half-size dummies in antiphase cancel the switches' own channel
+charge. The wiring's share is what remains open for the low range (section 10).
