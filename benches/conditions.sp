@@ -30,8 +30,11 @@
 * growth is left out, which only under-states C.
 .param c_unit_w   = 20
 .param c_int_low  = {8*c_unit_w*c_unit_w*1.78e-15}
-* PLANNING: highest I_ref over corners (references not built).
-.param iref_max   = 125n
+* Highest and lowest I_ref the references bench measured after extraction, over the corners and
+* the mismatch samples (126.9 and 124.7 nA), rounded outward to 1 nA. The swing sum takes the
+* highest, and the range bench's stand-in references the lowest.
+.param iref_max   = 127n
+.param iref_min   = 124n
 * Largest input magnitude of the range.
 .param iin_max    = 100n
 * Delta as the loop sees it: the largest threshold the comparator bench measured after extraction,

@@ -59,7 +59,7 @@ asmp cmp_d clk_d null rst_d d_d db_d sampm
 adac [d_d] [d_a] dbr
 .model dbr dac_bridge(out_low=0 out_high=1 t_rise=10n t_fall=10n)
 * Bench references: D = 1 pushes I_ref into SUM (U falls); D = -1 pulls it out (U rises).
-bref 0 sum i = {iref_max}*(2*v(d_a) - 1)
+bref 0 sum i = {iref_min}*(2*v(d_a) - 1)
 
 .control
 set num_threads=1
