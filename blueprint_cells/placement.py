@@ -167,13 +167,14 @@ def find_cycle(nodes, after):
     return []
 
 
-def plan_bridges(name, links, heights, mims, span):
+def plan_bridges(name, links, heights, mims, span, floors=None, under=()):
     """Height of each met3 bridge joining two spines of a net, [(link, height)].
 
     A link is (net, (channel, part), (channel, part)), the left spine first. A bridge's via stacks keep
     clear of every track entering its two channels (the spines' places are not known yet), and the
     bridge keeps clear of other bridges over the same channels and of MIM groups in the columns it
-    crosses.
+    crosses. A bridge of a net in under passes below the groups of the columns it crosses, whose
+    lowest outline each column's entry of floors gives.
     """
     pad = dbu(tech.VIA2_PAD)
     m2_keep = pad + dbu(tech.M2_S)
@@ -189,7 +190,11 @@ def plan_bridges(name, links, heights, mims, span):
         blocked += [(box.bottom - m3_keep, box.top + m3_keep) for column, box in mims if left <= column < right]
         left_ys, right_ys = heights[(left, left_part)][net], heights[(right, right_part)][net]
         ends = (max(min(left_ys), min(right_ys)), min(max(left_ys), max(right_ys)))
-        y = free_height((min(ends), max(ends)), span[0], span[1], blocked)
+        if net in under:
+            floor = min(floors[column] for column in range(left, right)) - m3_keep
+            y = free_height((floor, floor), span[0], floor, blocked)
+        else:
+            y = free_height((min(ends), max(ends)), span[0], span[1], blocked)
         if y is None:
             raise lo.LayoutError(f"{name}: no free height for a met3 bridge of {net}")
         left_ys.append(y)
@@ -202,7 +207,7 @@ def plan_bridges(name, links, heights, mims, span):
 
 # ---------------------------------------------------------------- columns
 
-def columns(name, placement, ports, header=(), dummies=False, short=(), apart=(), shields=()):
+def columns(name, placement, ports, header=(), dummies=False, short=(), apart=(), shields=(), under=()):
     """Draw columns of groups side by side in one new cell; returns lo.Built as groups.stack does.
 
     placement lists columns left to right, each a list of (group, side) pairs bottom to top, and of
@@ -211,7 +216,8 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
     sides takes one spine there where the tracks allow, else a spine on each side. Spines of one side
     share slots where their heights allow, the nets of short nearest the groups, and spines of a net
     in several channels are bridged on met3. A net wired by one track alone takes no spine. A spine
-    of a net in apart has only spines of shields, or no spine, in the slots beside it.
+    of a net in apart has only spines of shields, or no spine, in the slots beside it. The bridges
+    of a net in under pass below the groups they cross.
     """
     groups = check_columns(name, placement)
     units, text = lo.describe(name, groups, ports, header, dummies)
@@ -224,7 +230,7 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
         draw_into(subcells[group.name], group, 0, 0)
 
     # Heights of each column, stacked from zero as groups.stack stacks
-    lift, mims = {}, []
+    lift, mims, floors = {}, [], {}
     for column, entries in enumerate(placement):
         y = 0
         for entry in entries:
@@ -233,6 +239,7 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
                 continue
             group = entry[0]
             lift[group.name] = y
+            floors[column] = min(floors.get(column, y + group.box.bottom), y + group.box.bottom)
             if group.kind == "mim":
                 mims.append((column, group.box.moved(0, y)))
             y += lo.next_height(group)
@@ -276,7 +283,7 @@ def columns(name, placement, ports, header=(), dummies=False, short=(), apart=()
     for net in nets:
         spines = sorted((key for key, found in heights.items() if net in found), key=lambda key: (key[0], PARTS[key[1]]))
         links += [(net, a, b) for a, b in zip(spines, spines[1:])]
-    bridges = plan_bridges(name, links, heights, mims, span)
+    bridges = plan_bridges(name, links, heights, mims, span, floors, under)
 
     # Slots of left-only and shared nets from the left face, right-only nets from the right face
     left_slots, right_slots = {}, {}

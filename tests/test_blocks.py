@@ -148,7 +148,26 @@ def test_references_rings_hold_chains_and_switches_apart():
     assert all(n.startswith(("xsrc", "xpref")) for n in names["source_chains"])
     assert len(names["iref_chain"]) == 24
     assert {g.name: g.ring_net for g in groups} == {"sink_chains": "AVSS", "source_chains": "AVDD", "iref_chain": "AVSS",
-                                                     "switches_n": "AVSS", "switches_p": "AVDD"}
+                                                     "switches_n": "AVSS", "switches_p": "AVDD",
+                                                     "inverter_n": "AVSS", "inverter_p": "AVDD"}
+    assert names["inverter_n"] == {"xinvn_xinv_n_1"} and names["inverter_p"] == {"xinvp_xinv_p_1"}
+
+
+@pytest.mark.parametrize("name,rail,lowest", [("switches_n", "AVDD", ["OUT"]), ("switches_p", "AVSS", ["VCM", "OUT"])])
+def test_references_switch_rows_keep_out_and_tops_clear_of_d_and_db(name, rail, lowest):
+    _, groups = groups_of("references", PLANS)
+    (group,) = [g for g in groups if g.name == name]
+    units = [u for row in group.rows for u in row if not u.dummy]
+    strips = {n for u in units for n in (u.left, u.right)}
+    assert "OUT" in strips and not strips & {"D", "db"}
+    layout, cell = lo.new_cell("t")
+    draw_group(cell, group, 0, 0)
+    below = sorted((t.y, t.net) for t in group.tracks if t.net in strips)
+    assert [net for _, net in below[:len(lowest)]] == lowest
+    # The rail's gate track lies next to the row and reaches its far end, past D and db
+    above = {t.net: t for t in group.tracks if t.net in (rail, "D", "db")}
+    assert min(above.values(), key=lambda t: t.y).net == rail
+    assert above[rail].x1 > max(above["D"].x1, above["db"].x1)
 
 
 @pytest.mark.parametrize("old,new", [("xsink_a_5 sink_a_5 IREF sink_a_4", "xsink_a_5 sink_a_5 IREF sink_a_3"),

@@ -308,6 +308,22 @@ def test_columns_keep_spaces_and_share_slots():
     assert placement.free_height((0, 0), 0, 10000, [(-500, 20000)]) is None
 
 
+def test_columns_pass_bridges_of_under_nets_below_the_groups():
+    keep = tech.dbu(tech.VIA2_PAD) + tech.dbu(placement.M3_S)
+    heights = lambda left: {(left, "right"): {"N": [5000]}, (2, "left"): {"N": [9000]}}
+    link = lambda left: [("N", (left, "right"), (2, "left"))]
+    (_, y), = placement.plan_bridges("dut", link(1), heights(1), [], (-10000, 30000), {1: 2000})
+    assert 5000 < y < 9000
+    (_, y), = placement.plan_bridges("dut", link(1), heights(1), [], (-10000, 30000), {1: 2000}, under=("N",))
+    assert y == 2000 - keep
+    # Under the lowest outline of every column crossed, in either order
+    for floors in ({0: 2000, 1: -1000}, {0: -1000, 1: 2000}):
+        (_, y), = placement.plan_bridges("dut", link(0), heights(0), [], (-10000, 30000), floors, under=("N",))
+        assert y == -1000 - keep
+    with pytest.raises(lo.LayoutError):
+        placement.plan_bridges("dut", link(1), heights(1), [], (1500, 30000), {1: 2000}, under=("N",))
+
+
 def test_columns_keep_apart_nets_beside_shields_or_empty_slots():
     spans = {"th": (0, 1000), "OUT": (0, 1000), "VREF": (0, 1000), "far": (5000, 6000)}
     slots, count = placement.plan_slots(spans, ("th", "OUT", "far"), apart=("th",), shields=("VREF",))

@@ -20,7 +20,8 @@ def build(name, schematic=None):
     module = MODULES[name]
     if hasattr(module, "arrange"):
         return placement.columns(name, module.arrange(groups), sch.ports, header(sch, module.WHAT), short=module.SHORT,
-                                 apart=getattr(module, "APART", ()), shields=getattr(module, "SHIELDS", ()))
+                                 apart=getattr(module, "APART", ()), shields=getattr(module, "SHIELDS", ()),
+                                 under=getattr(module, "UNDER", ()))
     return stack(name, groups, sch.ports, header(sch, module.WHAT))
 
 

@@ -10,8 +10,19 @@ WHAT = "reference source and sink, mirrored from IREF and steered by D"
 # Steered and high-impedance nodes: their spines stand nearest the groups, the first ones first.
 SHORT = ("OUT", "VCM", "D", "db", "sink_a_x", "sink_b_x", "src_a_x", "src_b_x", "feed_x", "pref_x", "iref_x")
 
-# Nets whose wire length does not matter when a switch row is ordered.
+# Rails: the order of a switch row puts a unit gated by its rail at the far end.
+# The rail's gate track then spans the row, between the switches and the D and db tracks. A D or db
+# track next to the switches reached the chains' tops through the switches' strips.
 QUIET = ("AVDD", "AVSS")
+
+# Track order of the switch rows, source and drain tracks from the ring up, gate tracks from the row up.
+# OUT runs lowest in the n row, on the side its bridge passes, and over VCM in the p row, 5 um from
+# the n row's D and db.
+ORDERS = {"switches_n": ("OUT", "AVDD", "D", "db"),
+          "switches_p": ("VCM", "OUT", "AVSS", "db", "D")}
+
+# OUT crosses the middle column under the n switches, away from the bridges and tracks of D and db.
+UNDER = ("OUT",)
 
 PER_ROW = 6    # segments in one row
 DUMMY_L = 1.0  # um, end dummies of the chain rows
@@ -59,21 +70,21 @@ def source_of(sch, name, roles):
                      [(role, d["d"], d["g"]) for role, d in switches], first["b"], switch_w, switch_l, True, DUMMY_L)
 
 
-def switches(sch, units, extra):
-    """One row of the units' switches and the named plain devices, ordered so the steered nets reach
-    the channel soonest, with a dummy at both ends."""
+def switches(sch, name, units, extra):
+    """A group of one row of the units' switches and the named plain devices, ordered so the steered
+    nets reach the channel soonest and the rail's gate the far end, with a dummy at both ends."""
     row = [u for rows in units for u in rows[-1] if not u.dummy] + row_of(sch, "x", extra, dummies=False)
     nets = {n for u in row for n in (u.left, u.gate, u.right)}
-    weight = lambda n: 3 if n in SHORT else 0 if n in QUIET else 1
+    weight = lambda n: 3 if n in SHORT else -1 if n in QUIET else 1
     row = nearest_first(row, {n: weight(n) for n in nets})
     left, right = [u for u in units[0][-1] if u.dummy]
-    return [[left] + row + [right]]
+    return group(name, [[left] + row + [right]], order=ORDERS[name])
 
 
-def group(name, rows, chains=()):
+def group(name, rows, chains=(), order=()):
     """A group ringed on the bulk of its first unit; the chains' series nodes joined in place."""
     joined = tuple(n for chain, count in chains for n in series_nodes(chain, count))
-    return lo.Group(name, rows[0][0].kind, rows, rows[0][0].bulk, joined=joined, tie_dummies=True)
+    return lo.Group(name, rows[0][0].kind, rows, rows[0][0].bulk, joined=joined, tie_dummies=True, order=tuple(order))
 
 
 def plan(sch):
@@ -90,8 +101,12 @@ def plan(sch):
         group("sink_chains", rows("sink_a", "feed", "sink_b"), chains("sink_a", "feed", "sink_b")),
         group("source_chains", rows("src_a", "pref", "src_b"), chains("src_a", "pref", "src_b")),
         group("iref_chain", rows("iref"), chains("iref")),
-        group("switches_n", switches(sch, [units[n] for n in ("sink_a", "sink_b", "feed", "iref")], ["xinv_n", "xdummy_n"])),
-        group("switches_p", switches(sch, [units[n] for n in ("src_a", "src_b", "pref")], ["xinv_p", "xdummy_p"])),
+        switches(sch, "switches_n", [units[n] for n in ("sink_a", "sink_b", "feed", "iref")], ["xdummy_n"]),
+        switches(sch, "switches_p", [units[n] for n in ("src_a", "src_b", "pref")], ["xdummy_p"]),
+
+        # Inverter in rings of its own, so no source or drain track of db runs beside OUT or a chain top
+        group("inverter_n", [row_of(sch, "xinvn", ["xinv_n"])]),
+        group("inverter_p", [row_of(sch, "xinvp", ["xinv_p"])]),
     ]
 
 
@@ -99,10 +114,12 @@ def plan(sch):
 
 # Columns left to right, each bottom to top: group, the side its tracks leave on, space below (um).
 # The switches stand in the middle column, each facing its chains' tops across one channel, the
-# n switches under the p ones, so OUT, VCM, D and db stay short.
+# n switches under the p ones, so OUT, VCM, D and db stay short. The inverter stands above them,
+# so D and db come to the switches from above while OUT leaves them below.
 COLUMNS = [
     [("sink_chains",   "right", 0.0), ("iref_chain",  "right", 0.0)],
-    [("switches_n",    "left",  0.0), ("switches_p",  "right", 0.0)],
+    [("switches_n",    "left",  0.0), ("switches_p",  "right", 0.0), ("inverter_n", "left",  0.0),
+     ("inverter_p",    "right", 0.0)],
     [("source_chains", "left",  0.0)],
 ]
 
