@@ -31,9 +31,9 @@
 .param c_unit_w   = 20
 .param c_int_low  = {8*c_unit_w*c_unit_w*1.78e-15}
 * Highest and lowest I_ref the references bench measured after extraction, over the corners and
-* the mismatch samples (126.9 and 124.7 nA), rounded outward to 1 nA. The swing sum takes the
+* the mismatch samples (127.2 and 124.4 nA), rounded outward to 1 nA. The swing sum takes the
 * highest, and the range bench's stand-in references the lowest.
-.param iref_max   = 127n
+.param iref_max   = 128n
 .param iref_min   = 124n
 * Largest input magnitude of the range.
 .param iin_max    = 100n
