@@ -2,7 +2,7 @@
 # comparator.py: layout plan of the hysteretic comparator
 # ------------------------------------------------------------------------------------------------
 from .. import layout as lo
-from .common import folded, mim_of, nearest_first, pair_of, row_of, turned
+from .common import arranged, folded, mim_of, nearest_first, pair_of, row_of, turned
 
 WHAT = "hysteretic comparator with programmable delta"
 
@@ -119,13 +119,4 @@ COLUMNS = [
 
 def arrange(groups):
     """The placement of the plan's groups for placement.columns."""
-    by_name = {g.name: g for g in groups}
-    placed = []
-    for column in COLUMNS:
-        entries = []
-        for name, side, space in column:
-            if space:
-                entries.append(space)
-            entries.append((by_name[name], side))
-        placed.append(entries)
-    return placed
+    return arranged(groups, COLUMNS)

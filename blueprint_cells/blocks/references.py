@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 from .. import layout as lo
 from ..primitives.switched_source import series_nodes, unit_rows
-from .common import nearest_first, row_of
+from .common import arranged, nearest_first, row_of
 
 WHAT = "reference source and sink, mirrored from IREF and steered by D"
 
@@ -126,13 +126,4 @@ COLUMNS = [
 
 def arrange(groups):
     """The placement of the plan's groups for placement.columns."""
-    by_name = {g.name: g for g in groups}
-    placed = []
-    for column in COLUMNS:
-        entries = []
-        for name, side, space in column:
-            if space:
-                entries.append(space)
-            entries.append((by_name[name], side))
-        placed.append(entries)
-    return placed
+    return arranged(groups, COLUMNS)
