@@ -30,9 +30,11 @@ on OUT at each edge.
 ref_mismatch_mc asks for the mean and 3 sigma of the mismatch within +/-2 % over 40 samples. The
 kit models mismatch as a threshold shift of 8.2 mV um (NMOS) and 12 mV um (PMOS) over the root of
 the gate area. A current's share of it is gm/I_D times that shift, so the units run in strong
-inversion, with 0.5 to 0.7 V of overdrive, and each has 200 to 300 um2 of gate. At 62.5 nA and
-that overdrive a unit must be 190 (PMOS) to 290 (NMOS) times longer than wide, and the model bins
-end at 20 um, so a unit is a chain of segments.
+inversion, with about half a volt of overdrive, and each has 200 to 300 um2 of gate. At 62.5 nA
+and that overdrive a unit must be 190 (PMOS) to 290 (NMOS) times longer than wide, and the model bins
+end at 20 um, so a unit is a chain of segments. With nine segments a chain the band of
+ref_mismatch_mc reached -1.90 % at ff_3v0_m40 on the schematics (run G). Twelve leave about a third
+of the band as margin.
 
 All units have one width and one segment length. The kit's corner shifts of the threshold depend on
 the width, so a narrower diode unit moved the ratio from IREF to I_ref by up to 15 % over the
@@ -42,7 +44,7 @@ A chain of that size cannot be switched at its rail. When its source opens, the 
 240 um of gate drains into OUT over many periods. In the study of run C one sink unit switched at
 AVSS still carried 16.1 nA 4 us after its switch opened, and delivered 130 fC in the period it
 should have been off and 169 fC instead of 251 fC in the period it was on. Steering keeps every
-chain on, so only the switches' small nodes move at an edge. The cost is supply current: the
+chain on, so only the switches' small nodes move at an edge. It costs supply current, since the
 source's units draw 125 nA from AVDD whichever way D points.
 
 ## 3. Ports
@@ -218,21 +220,21 @@ the table below gives. Both were caught in the sign-off run after extraction (ru
 ## 11. Runs
 
 - A: `signoff sim signoff/channel_pre.toml references --schematic -j 8`, 2026-12-22, commit
-  e891f9e: the 17 corners and 40 samples at each of the five corners of ref_mismatch_mc.
+  e891f9e, the 17 corners and 40 samples at each of the five corners of ref_mismatch_mc.
 - B: `make layout && signoff sim signoff/channel.toml references -j 8`, 2026-12-22, commit e891f9e,
   the same points after extraction: 4.7 CPU-minutes on eight cores.
-- C: `make study DECK=benches/studies/references_rail.sp`, 2026-12-22: one sink unit switched at
+- C: `make study DECK=benches/studies/references_rail.sp`, 2026-12-22, one sink unit switched at
   AVSS beside the cell at tt, on the schematics. It printed rail_i_late_na = 16.08 (4 us after the
   switch opened), rail_q_off_fc = 129.6, rail_q_on_fc = 169.2 and rail_i_on_na = 54.9.
 - D: `python3 -m pytest tests/test_references_edge.py`, 2026-12-22, commits a592f46 and e891f9e,
   and the second simulation's deck alone at tt, which printed the values of section 7.
 - E: `signoff run signoff/channel.toml -j 5`, 2026-12-22, commit 53937fd, before the layout changes
-  of section 8: drc, lvs, pex and both ring faults passed, and the edges read -5.6 to -9.0 fC
+  of section 8. drc, lvs, pex and both ring faults passed, and the edges read -5.6 to -9.0 fC
   rising and 7.6 to 10.9 fC falling over the 17 corners.
 - G: scratch schematics of the same cell, 2026-12-22, not committed, run with `signoff sim
-  signoff/channel_pre.toml references --schematic`: a diode unit of 0.42 um width at a quarter of
-  the current, PMOS units of 0.84 um, and chains of nine segments. With the narrow diode I_ref
-  ranged from 114 to 144 nA over the corners and read 34.7 pA for a 50 pA reference at tt.
+  signoff/channel_pre.toml references --schematic`. They had a diode unit of 0.42 um width at a
+  quarter of the current, PMOS units of 0.84 um, and chains of nine segments. With the narrow diode
+  I_ref ranged from 114 to 144 nA over the corners and read 34.7 pA for a 50 pA reference at tt.
 - L: a scratch copy of run E's deck at tt after extraction, 2026-12-22, not committed, with no
   current into IREF and with 12.5 pA, at 27, 85 and 125 C.
 - M: the extracted netlist of run B at tt, read for the couplings to OUT.
