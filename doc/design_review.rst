@@ -198,8 +198,9 @@ The table below lists every finding with its case, severity, fix and cover.
        runs, only carry and sweep run whole conversions, noise uses clock-free ramps, and the
        offline corners run in ``make corners``.
      - .ci/run prints the CPU time of each sign-off run and of the whole run. A clean clone took
-       65.6 CPU-minutes and 37 min 31 s on two cores, against 120 and 60 (README, section 3, run
-       T2). The comparator and range benches were shortened and stay over their budget rows.
+       80.7 CPU-minutes and 41 min 51 s on two cores with the references in, against 120 and 60
+       (README, section 3, run T3). The comparator and range benches were shortened and stay over
+       their budget rows.
    * - B2
      - Clipping sum left out two terms
      - The swing sum left out the amplifier's feed-through when D flips and the comparator's
@@ -287,7 +288,7 @@ The table below lists every finding with its case, severity, fix and cover.
        code_accuracy at every extreme before and after extraction.
      - signoff/channel_pre.toml, signoff/channel_mc.toml and signoff/channel_corners.toml run
        their locked limits, the last two through ``make mc500`` and ``make corners``, both ways.
-       Each bench's runs and CPU time are in the README, section 3 (runs T1 and T2).
+       Each bench's runs and CPU time are in the README, section 3 (run T3).
    * - R2
      - The power split asks for an OTA that cannot deliver its current
      - A folded cascode draws twice its sink current, and each sink must exceed the output

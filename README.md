@@ -47,38 +47,39 @@ CI runs `make test`, `make layout` and both sign-off runs, the post-extraction r
 time, and the whole run's CPU time closes the log. The specification gives CI 60 minutes on two
 cores, 120 CPU-minutes in all.
 
-The table below gives each bench's cost in the clean-clone run at commit 2a4c321 on six cores
-(run T1): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
-row in the architecture's time budget. A run's seconds are its wall time on one core with six runs
+The table below gives each bench's cost in the clean-clone run at commit 7bf980f on two cores
+(run T3): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
+row in the architecture's time budget. A run's seconds are its wall time on one core with two runs
 at once, from the file times of its run folder.
 
 | bench | runs, post / pre | seconds a run, post / pre | CPU-minutes, post / pre | budget row, post |
 |---|---|---|---|---|
-| comparator | 57 / 17 | 42.2 / 25.3 | 40.1 / 7.2 | 7.5 |
-| range | 17 / 17 | 46.2 / 22.6 | 13.1 / 6.4 | 4 |
-| integrator | 17 / 17 | 3.1 / 1.4 | 0.9 / 0.4 | 1.5 |
+| comparator | 57 / 17 | 43.3 / 23.5 | 41.2 / 6.7 | 7.5 |
+| range | 17 / 17 | 48.6 / 21.6 | 13.8 / 6.1 | 4 |
+| integrator | 17 / 17 | 4.3 / 1.3 | 1.2 / 0.4 | 1.5 |
+| references | 217 / 217 | 1.0 / 0.8 | 3.8 / 3.0 | 14.5 |
 
 The runs as a whole are given in the next table.
 
 | run | wall | CPU-minutes, user and system |
 |---|---|---|
-| post-extraction sign-off, six cores (T1) | 10 min 19 s | 55.2 |
-| pre-extraction sign-off, six cores (T1) | 2 min 53 s | 12.6 |
-| whole `.ci/run`, six cores (T1) | 13 min 57 s | 68.6 |
-| whole `.ci/run`, two cores under `taskset -c 0,1` (T2) | 37 min 31 s | 65.6 |
+| post-extraction sign-off, two cores (T3) | 31 min 26 s | 61.9 |
+| pre-extraction sign-off, two cores (T3) | 9 min 0 s | 17.3 |
+| whole `.ci/run`, two cores (T3) | 41 min 51 s | 80.7 |
 
 The comparator and range benches stay over their budget rows, five and three times. The comparator
 bench was cut from 92 s a run by deciding each ramp with four samplers clocked from OUT's own
 crossing (comparator design note, section 6), the range bench from 66 s by a coarser step limit that
-left every trial's extremes within 0.3 mV. The planted faults took 48 s and 24 s of wall time
-in the two runs, since signoff takes the run's own rows as their clean baseline.
+left every trial's extremes within 0.3 mV. A mismatch sample of the references bench stops after its
+operating points, since only mismatch_pct is judged there. The planted faults took 56 s and 46 s of
+wall time in the two runs, since signoff takes the run's own rows as their clean baseline.
 
-- T1: `CI=true HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` on a clean clone, 2026-12-22.
-- T2: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on another clean clone of the same
-  commit at the same time, 2026-12-22.
+- T3: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-22, with
+  other work on the machine's other cores.
 
 `make mc500` and `make corners` run nothing that CI runs. Their rows that can't be met yet (the
-references and the conversions are not built) stand in signoff/pending.
+conversions are not built) stand in signoff/pending. The Monte Carlo results note holds the tables
+of `make mc500`.
 
 ## 4. Layout
 

@@ -104,7 +104,9 @@ pfet on AVDD, as transmission gates.
   sampler and references exist: hysteresis +/- delta_loop (0.12 V, the upper bound of the delta rows,
   not the 100 mV setting) about the VREF pin, delayed by t_cmp (1.09 us), so delta and lag enter as
   in the swing sum; a D flip-flop at CLK (250 kHz), reset to D_0 = -1; references +/- I_ref
-  (125 nA) into SUM, D = 1 pushing U down. All ideal parts are bench parts.
+  into SUM, D = 1 pushing U down. I_ref was 125 nA in the runs of this note. It is now 124 nA, the
+  lowest the references give after extraction (references design note, section 6). All ideal parts
+  are bench parts.
 - Electrode (conditions): 2 pF pad at IIN; 10 kohm in series with C_dl 1 nF || R_ct 1 Mohm; the
   solution side at VREF + I_in (R_sol + R_ct); VREF through 1 kohm from an ideal source.
 - Start: the operating point is taken with RST high and SYNC low, so IIN is steered to VREF and the

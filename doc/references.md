@@ -213,8 +213,10 @@ the table below gives. Both were caught in the sign-off run after extraction (ru
   integrator's reference was not simulated.
 - At 85 C and above the chains' junction leakage is a large part of a 50 pA reference (section 6).
   The low range has not been simulated at any temperature.
-- The mismatch figures hold with OUT and VCM at the same potential, VREF's 1.5 V. Other values of
-  VCM were not simulated.
+- The bench holds OUT and VCM at VREF's 1.5 V. In scratch runs on the schematics at 3.0 V (run N)
+  the mismatch stayed within -0.19 to 0.09 % for OUT and VCM from 0.9 to 1.9 V at tt and at the
+  125 C and the ss -40 C corners. At 2.1 V the source units run out of room at 125 C, -0.44 to
+  -0.79 %. Nothing below 0.9 V and no mismatch samples were run there.
 - ss_cell_2x2 and the primitives' own sign-off configuration are not written.
 
 ## 11. Runs
@@ -238,3 +240,6 @@ the table below gives. Both were caught in the sign-off run after extraction (ru
 - L: a scratch copy of run E's deck at tt after extraction, 2026-12-22, not committed, with no
   current into IREF and with 12.5 pA, at 27, 85 and 125 C.
 - M: the extracted netlist of run B at tt, read for the couplings to OUT.
+- N: scratch copies of the decks of `signoff run signoff/channel_pre.toml` at commit 7bf980f,
+  2026-12-22, not committed, at tt, ss_3v0_m40, and ss, ff, sf and fs at 3.0 V and 125 C, with
+  VREF at 0.9 to 2.1 V in steps of 0.2 V, the operating points only.
