@@ -6,8 +6,9 @@
 
 * Gear integration: with the default trapezoidal rule the current through vout rang by +/-20 nA
 * from one step to the next while D was held, which swamped a charge of 1 fC in the integrals.
-* abstol and chgtol ten and a hundred times tighter moved no extracted figure by more than 3 %,
-* but took up to 850 s a corner and stopped at some corners on a time step too small.
+* abstol and chgtol ten and a hundred times tighter moved the extracted charges at ff_3v6_m40 and
+* ss_3v0_m40 by under 3 %, but took up to 850 s a corner and stopped at six corners on a time step
+* too small.
 .options reltol=1e-4 abstol=1e-15 gmin=1e-15 chgtol=1e-16 method=gear
 
 * ---------------------------------------------------------------- circuit
