@@ -1,13 +1,15 @@
 * ------------------------------------------------------------------------------------------------
 * conditions.sp: conditions every bench shares
 * ------------------------------------------------------------------------------------------------
-* One place for VREF, the master current, the range's codes, N, P and the window V_sw.
+* One place for VREF, VCM, the two master currents, the range's codes, N, P and the window V_sw.
 * A line marked PLANNING holds a value whose block does not exist yet; it is replaced when
 * that block is built and measured. Included by every bench with .include.
 
-* VREF: electrode potential and integrator reference, driven from outside; centred at the
-* lowest supply (3.0 V) so the window keeps the same room to both rails there.
-.param vref = 1.5
+* VCM: the integrator's and comparator's reference, driven from outside.
+.param vcm = 1.65
+* VREF: the electrode potential, held at IIN by the input buffer. The buffer's pass device and its
+* cascode need VREF about 0.65 V below VCM, for the summing node dips 0.25 V as the references toggle.
+.param vref = 1.0
 * Master bias current, from outside into IBIAS (counted in the supply current).
 .param ibias = 50n
 * Reference current into IREF at the +/-100 nA range and at the 50 pA reference. The references
@@ -50,10 +52,9 @@
 .param v_lag      = {t_cmp*(iin_max + iref_max)/c_int_low}
 * Swing sum, rounded up to 10 mV (0.417 V -> 0.42 V).
 .param v_sum      = {ceil(100*(delta_loop + (iin_max + iref_max)*t_clk/c_int_low + v_feed + v_lag))/100}
-* Window half-width: the sum, but never under 0.85 V. With the electrode on the summing node its
-* slow exchange swings U by up to 0.62 V at +/-100 nA, far past the sum, until an input buffer
-* isolates it. The integrator bench judges the gain over this same window.
-.param v_sw       = {max(v_sum, 0.85)}
+* Window half-width: the sum. The integrator bench judges the gain over VCM +/- V_sw, and the
+* range bench fails when U leaves it.
+.param v_sw       = {v_sum}
 
 * Electrode model: pad capacitance at IIN, then the
 * solution resistance in series with the double layer C_dl in parallel with R_ct; VREF is driven

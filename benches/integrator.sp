@@ -1,7 +1,7 @@
 * integrator: open-loop gain and supply currents of bias and OTA
 .include conditions.sp
 .options reltol=1e-5 abstol=1e-15
-.csparam vref_c = {vref}
+.csparam vcm_c = {vcm}
 .csparam vsw_c = {v_sw}
 
 * Supplies, one per block
@@ -14,8 +14,8 @@ ib avdd_bias ibias {ibias}
 * Blocks
 xbias avdd_bias 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut  avdd_ota  0 inp inn out vbp vcp vcn vbn integrator_ota
-* INP sits at VREF and carries the AC stimulus.
-vinp inp 0 dc {vref} ac 1
+* INP sits at VCM and carries the AC stimulus.
+vinp inp 0 dc {vcm} ac 1
 * Servo: DC feedback through a huge L holds v(out) near its target; the huge C grounds INN for AC.
 vshift shift 0 0
 efb fb 0 out shift 1
@@ -24,7 +24,7 @@ cfb inn 0 1e12
 
 .control
 set num_threads=1
-* 21 targets, VREF - V_sw to VREF + V_sw inclusive.
+* 21 targets, VCM - V_sw to VCM + V_sw inclusive.
 let npts = 21
 let gmin = 1e9
 let vmin = 0
@@ -36,8 +36,8 @@ let i_bias_mid = 0
 let out_mid = 0
 let k = 0
 while k < npts
-  let vt = vref_c - vsw_c + 2*vsw_c*k/(npts - 1)
-  let sh = vt - vref_c
+  let vt = vcm_c - vsw_c + 2*vsw_c*k/(npts - 1)
+  let sh = vt - vcm_c
   alter vshift dc = sh
   op
   set vo_s = $&v(out)
@@ -66,7 +66,7 @@ while k < npts
     echo ERROR servo missed target $&vt, out at $&vo
     let miss = miss + 1
   end
-  * Currents at the middle point, where the target is VREF itself.
+  * Currents at the middle point, where the target is VCM itself.
   if k = kmid
     let i_ota_mid = $i_ota_s
     let i_bias_mid = $i_bias_s
@@ -81,8 +81,8 @@ while k < npts
   end
   let k = k + 1
 end
-let out_lo = vref_c - vsw_c
-let out_hi = vref_c + vsw_c
+let out_lo = vcm_c - vsw_c
+let out_hi = vcm_c + vsw_c
 echo v_sw = $&vsw_c
 echo out_lo = $&out_lo
 echo out_hi = $&out_hi
@@ -94,9 +94,9 @@ else
   echo out_at_min = $&vmin
 end
 
-* Supply currents at out = VREF
+* Supply currents at out = VCM
 if miss_mid > 0
-  echo ERROR output off VREF at the middle point: currents not judged
+  echo ERROR output off VCM at the middle point: currents not judged
 else
   echo i_ota_na = $&i_ota_mid
   echo i_bias_na = $&i_bias_mid

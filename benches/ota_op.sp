@@ -1,4 +1,4 @@
-* ota_op: gm and gds of bias + integrator_ota at output = VREF, tt 3.3 V 27 C, and the gain there.
+* ota_op: gm and gds of bias + integrator_ota at output = VCM, tt 3.3 V 27 C, and the gain there.
 * Not a sign-off bench (no config lists it): it loads its own tt models, for the hand calculation.
 * Run from anywhere: ngspice -b benches/ota_op.sp (integrator_ota and bias: design, section 6).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -13,8 +13,8 @@ vdd avdd 0 {vdd}
 ib avdd ibias {ibias}
 xbias avdd 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut avdd 0 inp inn out vbp vcp vcn vbn integrator_ota
-vinp inp 0 dc {vref} ac 1
-* Servo as in the integrator bench, target = VREF: no shift.
+vinp inp 0 dc {vcm} ac 1
+* Servo as in the integrator bench, target = VCM: no shift.
 efb fb 0 out 0 1
 lfb fb inn 1e12
 cfb inn 0 1e12

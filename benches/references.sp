@@ -21,8 +21,8 @@ xbias    avdd_bias 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 xdut     avdd_ref  0 iref d vcm out references
 
 * OUT and the dump node, each held at the summing node's potential
-vcm  vcm 0 {vref}
-vout out 0 {vref}
+vcm  vcm 0 {vcm}
+vout out 0 {vcm}
 
 * D held for the operating points, then toggled at the ends of periods 2 to 7 (alternating) and
 * of periods 11, 15, 19 and 23 (one toggle in four periods), each edge in 10 ns.
