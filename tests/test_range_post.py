@@ -11,7 +11,7 @@ import pytest
 from blueprint_cells.benches import range as range_post
 
 ROOT = Path(__file__).resolve().parent.parent
-VREF, V_SW = 1.5, 0.85
+VCM, V_SW = 1.5, 0.85
 T0, T1 = 80e-6, 280e-6
 GRID = (80, 100, 110, 120)
 
@@ -33,12 +33,12 @@ def write_trial(folder, sign, magnitude, low, high, spike=None):
 
 
 def make_run(folder, edges=None, skip=(), grid=GRID, judge=(T0, T1)):
-    """A run folder: every trial of the grid swings VREF -/+ 0.5 V unless edges[(sign, m)] = (low, high)."""
+    """A run folder: every trial of the grid swings VCM -/+ 0.5 V unless edges[(sign, m)] = (low, high)."""
     edges = edges or {}
-    lines = [f"vref {VREF}", f"v_sw {V_SW}", f"judge {judge[0]:g} {judge[1]:g}", "grid_na " + " ".join(map(str, grid))]
+    lines = [f"vcm {VCM}", f"v_sw {V_SW}", f"judge {judge[0]:g} {judge[1]:g}", "grid_na " + " ".join(map(str, grid))]
     for sign in ("pos", "neg"):
         for m in grid:
-            low, high = edges.get((sign, m), (VREF - 0.5, VREF + 0.5))
+            low, high = edges.get((sign, m), (VCM - 0.5, VCM + 0.5))
             name = write_trial(folder, sign, m, low, high)
             if (sign, m) not in skip:
                 lines.append(f"trial {sign} {m} {name}")
@@ -50,12 +50,12 @@ def fs(folder):
 
 
 def test_just_inside_passes(tmp_path):
-    make_run(tmp_path, {("pos", 120): (VREF - V_SW + 1e-3, VREF + 0.3), ("neg", 120): (VREF - 0.3, VREF + V_SW - 1e-3)})
+    make_run(tmp_path, {("pos", 120): (VCM - V_SW + 1e-3, VCM + 0.3), ("neg", 120): (VCM - 0.3, VCM + V_SW - 1e-3)})
     assert fs(tmp_path) == 120
 
 
 def test_just_outside_fails_that_trial(tmp_path):
-    make_run(tmp_path, {("pos", 110): (VREF - V_SW - 1e-3, VREF + 0.3)})
+    make_run(tmp_path, {("pos", 110): (VCM - V_SW - 1e-3, VCM + 0.3)})
     lines, value = range_post.evaluate(tmp_path)
     assert value == 100
     assert "fs_pos_na = 100" in lines and "fs_neg_na = 120" in lines
@@ -64,20 +64,20 @@ def test_just_outside_fails_that_trial(tmp_path):
 @pytest.mark.parametrize("low_sign,expect", [("pos", 100), ("neg", 110)])
 def test_lower_sign_sets_fs(tmp_path, low_sign, expect):
     # pos limits at 100 nA (110 leaves above), or neg limits at 110 nA (120 leaves below).
-    edges = {("pos", 110): (VREF - 0.3, VREF + V_SW + 1e-3)} if low_sign == "pos" else \
-        {("neg", 120): (VREF - V_SW - 1e-3, VREF + 0.3)}
+    edges = {("pos", 110): (VCM - 0.3, VCM + V_SW + 1e-3)} if low_sign == "pos" else \
+        {("neg", 120): (VCM - V_SW - 1e-3, VCM + 0.3)}
     make_run(tmp_path, edges)
     assert fs(tmp_path) == expect
 
 
 def test_every_smaller_magnitude_must_pass(tmp_path):
-    make_run(tmp_path, {("neg", 100): (VREF - V_SW - 0.01, VREF)})
+    make_run(tmp_path, {("neg", 100): (VCM - V_SW - 0.01, VCM)})
     assert fs(tmp_path) == 80
 
 
 def test_excursion_before_the_judged_span_is_not_judged(tmp_path):
     make_run(tmp_path)
-    write_trial(tmp_path, "pos", 120, VREF - 0.5, VREF + 0.5, spike=(T0 / 2, 3.3))
+    write_trial(tmp_path, "pos", 120, VCM - 0.5, VCM + 0.5, spike=(T0 / 2, 3.3))
     assert fs(tmp_path) == 120
 
 
@@ -119,7 +119,7 @@ def test_empty_judged_span_fails(tmp_path):
 
 
 def test_no_trial_passing_fails(tmp_path):
-    make_run(tmp_path, {("pos", 80): (VREF - 1.0, VREF)})
+    make_run(tmp_path, {("pos", 80): (VCM - 1.0, VCM)})
     with pytest.raises(range_post.RangeError, match="no pos trial"):
         fs(tmp_path)
 
@@ -131,7 +131,7 @@ def run_cli(folder):
 
 
 def test_cli_prints_fs(tmp_path):
-    make_run(tmp_path, {("neg", 120): (VREF - V_SW - 1e-3, VREF)})
+    make_run(tmp_path, {("neg", 120): (VCM - V_SW - 1e-3, VCM)})
     done = run_cli(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "fs_na = 110" in done.stdout.splitlines()

@@ -1,9 +1,9 @@
 """The range bench's post script (architecture, sections 3 to 5; design review O4): fs_na, the largest
-input magnitude, the lower of the two signs, whose trial kept U inside VREF +/- V_sw over the judged
+input magnitude, the lower of the two signs, whose trial kept U inside VCM +/- V_sw over the judged
 periods, every smaller magnitude of that sign passing too.
 
 The deck (benches/range.sp) writes into its run folder a manifest, range_trials.txt:
-    vref 1.5
+    vcm 1.5
     v_sw 0.85
     judge T0 T1                       judged span in seconds
     grid_na 80 100 110 120            the fixed grid of magnitudes, the same for each sign
@@ -52,7 +52,7 @@ def read_manifest(path):
     for where, words in manifest_lines(path, RangeError, "trials"):
         line = " ".join(words)
         key = words[0]
-        if key in ("vref", "v_sw") and len(words) == 2 and key not in found:
+        if key in ("vcm", "v_sw") and len(words) == 2 and key not in found:
             found[key] = _float(words[1], where)
         elif key == "judge" and len(words) == 3 and key not in found:
             found[key] = (_float(words[1], where), _float(words[2], where))
@@ -67,7 +67,7 @@ def read_manifest(path):
             found["trials"][trial] = path.parent / words[3]
         else:
             raise RangeError(f"{where}: unparsed line {line!r}")
-    for key in ("vref", "v_sw", "judge", "grid_na"):
+    for key in ("vcm", "v_sw", "judge", "grid_na"):
         if key not in found:
             raise RangeError(f"{path.name}: no {key} line")
     if found["v_sw"] <= 0:
@@ -103,7 +103,7 @@ def read_waveform(path):
     return times, values
 
 
-def judge_trial(times, values, vref, v_sw, t0, t1):
+def judge_trial(times, values, vcm, v_sw, t0, t1):
     """(passed, u_min, u_max) of U over the judged span [t0, t1]; a span the waveform doesn't cover
     is an error, not a pass."""
     if not t1 > t0:
@@ -115,7 +115,7 @@ def judge_trial(times, values, vref, v_sw, t0, t1):
     if len(span) < 2:
         raise RangeError(f"judged span {t0:g} to {t1:g} s holds {len(span)} points")
     u_min, u_max = min(span), max(span)
-    passed = vref - v_sw <= u_min and u_max <= vref + v_sw
+    passed = vcm - v_sw <= u_min and u_max <= vcm + v_sw
     return passed, u_min, u_max
 
 
@@ -141,7 +141,7 @@ def evaluate(folder):
     """Judge every trial of a run folder: (lines to print, fs in nA)."""
     folder = Path(folder)
     manifest = read_manifest(folder / MANIFEST)
-    vref, v_sw = manifest["vref"], manifest["v_sw"]
+    vcm, v_sw = manifest["vcm"], manifest["v_sw"]
     t0, t1 = manifest["judge"]
     lines, passed = [], {}
     for sign in SIGNS:
@@ -150,12 +150,12 @@ def evaluate(folder):
             if path is None:
                 raise RangeError(f"trial {sign} {magnitude:g} nA is missing from the list")
             try:
-                ok, u_min, u_max = judge_trial(*read_waveform(path), vref, v_sw, t0, t1)
+                ok, u_min, u_max = judge_trial(*read_waveform(path), vcm, v_sw, t0, t1)
             except RangeError as error:
                 raise RangeError(f"trial {sign} {magnitude:g} nA: {error}") from None
             passed[(sign, magnitude)] = ok
             lines.append(f"trial {sign} {magnitude:g} nA: U {u_min:.4f} to {u_max:.4f} V, "
-                         f"window {vref - v_sw:.4f} to {vref + v_sw:.4f} V: {'in' if ok else 'OUT'}")
+                         f"window {vcm - v_sw:.4f} to {vcm + v_sw:.4f} V: {'in' if ok else 'OUT'}")
     extra = set(manifest["trials"]) - set(passed)
     if extra:
         raise RangeError(f"trials outside the grid: {sorted(extra)}")
