@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
-BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler references
+BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler references input_buffer
 INSTALLED := build/.installed
 
 .PHONY: layout signoff signoff-pre mc500 corners test check-rings study

@@ -1,13 +1,14 @@
 # ------------------------------------------------------------------------------------------------
 # test_blocks.py: blocks drawn from their schematics
 # ------------------------------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from blueprint_cells import layout as lo
-from blueprint_cells import netlist
+from blueprint_cells import netlist, rings, tech
 from blueprint_cells.blocks import BLOCKS, PLANS
 from blueprint_cells.blocks.common import Schematic, folded, groups_of, nearest_first, turned
 from blueprint_cells.groups import draw_group
@@ -185,3 +186,79 @@ def test_references_broken_chain_refused(tmp_path, old, new):
     path.write_text(text.replace(old, new))
     with pytest.raises(lo.LayoutError):
         BLOCKS["references"](path)
+
+
+# ---------------------------------------------------------------- input buffer plan
+
+def buffer_group(name):
+    _, groups = groups_of("input_buffer", PLANS)
+    (group,) = [g for g in groups if g.name == name]
+    return group
+
+
+@pytest.mark.parametrize("name,long,short,tops", [("sink_chains", "feed", "sink", {"vp", "IIN"}),
+                                                  ("source_chains", "pdiode", "source", {"vp", "OUT"})])
+def test_buffer_chains_share_their_segment_places(name, long, short, tops):
+    group = buffer_group(name)
+    at = drawn_centres(group)
+    mean = lambda chain, count, axis: sum(at[f"x{chain}_{k}"][axis] for k in range(1, count + 1)) / count
+    # Segment k of the short chain over segments k and 13 - k of the long chain's lower half, and
+    # k + 12 and 25 - k of its upper half
+    for k in range(1, 7):
+        xs = {at[f"x{short}_{k}"][0]} | {at[f"x{long}_{j}"][0] for j in (k, 13 - k, 12 + k, 25 - k)}
+        assert len(xs) == 1, f"segment {k}"
+    assert mean(short, 6, 0) == mean(long, 24, 0)
+    # The short chain's row carries one track more than a long chain's row, which lifts its centroid
+    # half a track pitch (the centres are doubled)
+    assert mean(short, 6, 1) - mean(long, 24, 1) == tech.dbu(tech.TRACK_PITCH)
+    # Series nodes joined in place, but the one between the long chain's halves
+    assert {t.net for t in group.tracks} == tops | {group.ring_net, f"{long}_12", group.rows[0][1].gate}
+
+
+def test_buffer_rings_hold_pass_device_and_input_pair_alone():
+    _, groups = groups_of("input_buffer", PLANS)
+    names = {g.name: sorted(u.name for row in g.rows for u in row if not u.dummy) for g in groups}
+    assert {g.name: g.ring_net for g in groups} == {"sink_chains": "AVSS", "source_chains": "AVDD",
+                                                     "pass_cascode": "AVSS", "input_pair": "AVSS",
+                                                     "tail_caps": "AVSS", "loads": "AVDD"}
+    assert names["pass_cascode"] == ["xpc_xcasc_1", "xpc_xcasc_2", "xpc_xcasc_3", "xpc_xcasc_4", "xpc_xpass_1"]
+    pair = [u for row in buffer_group("input_pair").rows for u in row if not u.dummy]
+    assert len(pair) == 4 and {u.gate for u in pair} == {"VREF", "IIN"}
+    assert all({u.left, u.right} <= {"tail", "ldiode", "gate"} for u in pair)
+    protected = {group: want for block, group, want in rings.PROTECTED if block == "input_buffer"}
+    assert protected == {"input_buffer__pass_cascode": "p", "input_buffer__input_pair": "p"}
+
+
+def test_buffer_loads_join_their_cascodes_in_place():
+    group = buffer_group("loads")
+    assert set(group.joined) == {"top_ref", "top_out"}
+    assert not {t.net for t in group.tracks} & {"top_ref", "top_out"}
+
+
+@pytest.mark.parametrize("old,new", [("xsink_3       sink_3     IREF    sink_2", "xsink_3       sink_3     IREF    sink_1"),
+                                     ("xfeed_7       feed_7     IREF    feed_6", "xfeed_7       feed_7     vp      feed_6"),
+                                     ("xsource_2     source_2   vp      source_1   AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26",
+                                      "xsource_2     source_2   vp      source_1   AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3"),
+                                     ("xlevel_cap    AVSS       vcas", "xlevel_cap    AVSS       pdiode_5"),
+                                     ("xsink_6       IIN        IREF    sink_5     AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20\n", "")])
+def test_buffer_broken_chain_refused(tmp_path, old, new):
+    text = (CELLS / "input_buffer.spice").read_text()
+    assert old in text
+    path = tmp_path / "input_buffer.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(lo.LayoutError):
+        BLOCKS["input_buffer"](path)
+
+
+def test_buffer_chains_of_unlike_size_or_odd_fold_refused(tmp_path):
+    text = (CELLS / "input_buffer.spice").read_text()
+    path = tmp_path / "input_buffer.spice"
+    # Sink segments a shade shorter than the feeder's, alike among themselves
+    path.write_text(re.sub(r"^(xsink_\d.*) l=20$", r"\1 l=19.5", text, flags=re.M))
+    with pytest.raises(lo.LayoutError, match="differ in kind, size"):
+        BLOCKS["input_buffer"](path)
+    # An 18-segment feeder folds into three rows, which leave no middle row for the sink
+    short = re.sub(r"^xfeed_(19|2\d) .*\n", "", text, flags=re.M).replace("xfeed_18      feed_18", "xfeed_18      vp     ")
+    path.write_text(short)
+    with pytest.raises(lo.LayoutError, match="not an even count"):
+        BLOCKS["input_buffer"](path)

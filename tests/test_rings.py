@@ -106,7 +106,7 @@ def built(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("block", ["integrator", "references"])
+@pytest.mark.parametrize("block", ["integrator", "references", "input_buffer"])
 def test_built_block_passes(built, block):
     protected = [entry for entry in rings.PROTECTED if entry[0] == block]
     assert protected

@@ -5,11 +5,11 @@ from functools import partial
 
 from .. import placement
 from ..groups import stack
-from . import bias, cap_bank, comparator, integrator, integrator_ota, references, sampler
+from . import bias, cap_bank, comparator, input_buffer, integrator, integrator_ota, references, sampler
 from .common import groups_of, header
 
 MODULES = {"bias": bias, "integrator_ota": integrator_ota, "cap_bank": cap_bank, "integrator": integrator,
-           "comparator": comparator, "sampler": sampler, "references": references}
+           "comparator": comparator, "sampler": sampler, "references": references, "input_buffer": input_buffer}
 PLANS = {name: module.plan for name, module in MODULES.items()}
 
 
