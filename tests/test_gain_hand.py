@@ -1,4 +1,4 @@
-"""integrator_gain at one point (tt, 3.3 V, 27 C, output at VREF) against a hand calculation from the
+"""integrator_gain at one point (tt, 3.3 V, 27 C, output at VCM) against a hand calculation from the
 small-signal parameters that ngspice reports for the same operating point.
 
 A = gm_in * (R_n || R_p): R_n is the NMOS cascode over the folding node (sink and input pair drain
@@ -42,7 +42,7 @@ def hand_gain_db(v):
 
 
 def test_operating_point_is_the_window_centre(op):
-    assert op["vout"] == pytest.approx(1.5, abs=2e-3)
+    assert op["vout"] == pytest.approx(1.65, abs=2e-3)
 
 
 def test_gain_matches_hand_calculation(op):

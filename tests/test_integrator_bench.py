@@ -35,7 +35,7 @@ iq   AVDD AVSS {i_ota}n
 MASTER_NA = 50.0
 
 
-def run_bench(tmp_path, a_lo, a_hi, clamp=1.2, centre=1.5, i_ota=600.0, i_bias=100.0, with_conditions=True):
+def run_bench(tmp_path, a_lo, a_hi, clamp=1.2, centre=1.65, i_ota=600.0, i_bias=100.0, with_conditions=True):
     """({figure: [values]}, output) of the bench on the stand-in cells."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -71,7 +71,7 @@ def test_lowest_gain_in_both_orders(tmp_path, a_lo, a_hi):
     values, out = gain(tmp_path, a_lo, a_hi)
     assert values == [pytest.approx(60.0, abs=0.02)], out[-2000:]
     at = float(re.search(r"^out_at_min\s*=\s*(\S+)", out, re.M)[1])
-    assert (at < 1.5) == (a_lo < a_hi)
+    assert (at < 1.65) == (a_lo < a_hi)
 
 
 def test_reading_just_under_the_limit(tmp_path):
@@ -85,7 +85,7 @@ def test_reading_far_under_the_limit(tmp_path):
 
 
 def test_window_not_reached_gives_no_figure(tmp_path):
-    values, out = gain(tmp_path, 1e4, 1e4, clamp=0.5)  # V_sw is 0.88 V: the edges are out of reach
+    values, out = gain(tmp_path, 1e4, 1e4, clamp=0.3)  # V_sw is 0.42 V: the edges are out of reach
     assert values == [] and "ERROR" in out
 
 
@@ -111,14 +111,14 @@ def test_currents_just_past_their_targets(tmp_path):
     assert figures["i_ota_na"][0] > 700 and figures["i_bias_na"][0] > 150
 
 
-def test_currents_taken_at_vref(tmp_path):
-    figures, out = run_bench(tmp_path, 1e4, 1e4, clamp=0.5)  # the window's edges are out of reach, VREF is not
-    assert figures.get("out_at_currents") == [pytest.approx(1.5, abs=2e-3)], out[-2000:]
+def test_currents_taken_at_vcm(tmp_path):
+    figures, out = run_bench(tmp_path, 1e4, 1e4, clamp=0.3)  # the window's edges are out of reach, VCM is not
+    assert figures.get("out_at_currents") == [pytest.approx(1.65, abs=2e-3)], out[-2000:]
     assert "i_ota_na" in figures and "i_bias_na" in figures
 
 
-def test_output_off_vref_gives_no_currents(tmp_path):
-    figures, out = run_bench(tmp_path, 1e4, 1e4, clamp=0.3, centre=2.0)  # VREF is out of reach
+def test_output_off_vcm_gives_no_currents(tmp_path):
+    figures, out = run_bench(tmp_path, 1e4, 1e4, clamp=0.2, centre=2.0)  # VCM is out of reach
     assert "i_ota_na" not in figures and "i_bias_na" not in figures
     assert "currents not judged" in out
 

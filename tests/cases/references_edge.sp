@@ -9,8 +9,8 @@
 vdd_ref avdd_ref 0 {vdd}
 iref    avdd_ref iref {iref}
 xdut    avdd_ref 0 iref d vcm out references
-vcm     vcm 0 {vref}
-vout    out 0 {vref}
+vcm     vcm 0 {vcm}
+vout    out 0 {vcm}
 
 * One rise at 2 us and one fall at 6 us, 10 ns each
 vd d 0 pwl(0 0  2u 0  {2u+10n} {vdd}  6u {vdd}  {6u+10n} 0)
