@@ -18,17 +18,17 @@
 .param slope0 = 2e3
 .param a0     = 0.2
 
-* Settling sweep, in each run: the threshold nodes may start anywhere, so VIN starts at 0.3 V, goes to 0.3 V
-* below AVDD, back to 0.3 V and to VREF by t_set. Run 1 then rises to +a_p at slope2 and holds until tb1.
-* Starting at VREF instead, OUT toggled six times in the first half microsecond, a quarter of the run.
+* Settling sweep in each run. The threshold nodes may start anywhere, so VIN starts at 0.3 V, goes to 0.3 V
+* below AVDD, back to 0.3 V and to VCM by t_set. Run 1 then rises to +a_p at slope2 and holds until tb1.
+* Starting at VCM instead, OUT toggled six times in the first half microsecond, a quarter of the run.
 .param v_edge = 0.3
 .param t_set  = 8u
 .param a_p    = 0.4
 .param t_a    = {t_set + a_p/slope2}
 .param tb1    = {t_a + 5u}
 
-* Ramp block at the loop's slopes between VREF -/+ a_p, each ramp after one of the same slope in the other
-* sense: s1 down, s1 up, s1 down, s2 up, s2 down, s2 up. The last two of each slope are judged.
+* Ramp block at the loop's slopes between VCM -/+ a_p, each ramp after one of the same slope in the other
+* sense, in the order s1 down, s1 up, s1 down, s2 up, s2 down, s2 up. The last two of each slope are judged.
 .param t_s1 = {2*a_p/slope1}
 .param t_s2 = {2*a_p/slope2}
 .param tq1  = {tb1 + t_s1}
@@ -58,7 +58,7 @@
 .param base2    = {d_line - (1 + n_lo)*dt2}
 .param w_clk    = {t_clk/2}
 
-.csparam vref_c  = {vref}
+.csparam vcm_c   = {vcm}
 .csparam vdd_c   = {vdd}
 .csparam tclk_c  = {t_clk}
 .csparam s0_c    = {slope0}
@@ -92,15 +92,15 @@ vdd_bank avdd_bank 0 {vdd}
 ib avdd_bias ibias {ibias}
 xbias avdd_bias 0 ibias vbp vcp vcn vbn vbnc vbpc bias
 
-* VREF from an ideal source; VIN = VREF + v(vstat), here run 1's.
-vref_src vref 0 {vref}
-vstat vin vref pwl(0 {v_edge - vref} 2u {vdd - v_edge - vref} 4u {v_edge - vref} 6u 0 {t_set} 0 {t_a} {a_p}
+* VCM from an ideal source. VIN is VCM + v(vstat), here run 1's.
+vcm_src vcm 0 {vcm}
+vstat vin vcm pwl(0 {v_edge - vcm} 2u {vdd - v_edge - vcm} 4u {v_edge - vcm} 6u 0 {t_set} 0 {t_a} {a_p}
 + {tb1} {a_p} {tq1} {-a_p} {tq2} {a_p} {tq3} {-a_p} {tq4} {a_p} {tq5} {-a_p} {tq6} {a_p})
 
 * DSEL from conditions (bit k of dsel_code): 2 is DSEL1 high, DSEL0 low, the 100 mV setting.
 vdsel0 dsel0 0 {vdd*(floor(dsel_code) - 2*floor(dsel_code/2))}
 vdsel1 dsel1 0 {vdd*(floor(dsel_code/2) - 2*floor(dsel_code/4))}
-xdut avdd 0 vin vref out dsel0 dsel1 vbnc vbpc comparator
+xdut avdd 0 vin vcm out dsel0 dsel1 vbnc vbpc comparator
 
 * The loop's own sampler, the only load on OUT. Its CLK stays low, the master following OUT.
 vrst  rst  0 pwl(0 {vdd} {t_clk/4} {vdd} {t_clk/4 + 10n} 0)
@@ -182,7 +182,7 @@ let vmid = vdd_c/2
 let tend = tq6_c + tclk_c
 tran 10n $&tend 0 200n
 
-echo vref $&vref_c > comparator_cases.txt
+echo vcm $&vcm_c > comparator_cases.txt
 echo vdd $&vdd_c >> comparator_cases.txt
 echo t_clk $&tclk_c >> comparator_cases.txt
 echo slope s0 $&s0_c >> comparator_cases.txt
@@ -247,8 +247,8 @@ echo current sampler $&i_smp_na >> comparator_cases.txt
 * Step limit by count: 1 us, 2 mV of VIN. XSPICE keeps its event state from one run to the next, so the
 * circuit is reset first. The samplers are not clocked: their gates stay shut.
 reset
-let vh = vdd_c - vedge_c - vref_c
-let vl = vedge_c - vref_c
+let vh = vdd_c - vedge_c - vcm_c
+let vl = vedge_c - vcm_c
 let a0 = a0_c
 let am = -a0_c
 alter @vstat[pwl] = [ 0 $&vl 2u $&vh 4u $&vl 6u 0 $&tset_c 0 $&ts1_c $&a0 $&ts2_c $&am $&ts3_c $&a0 ]

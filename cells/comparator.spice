@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * comparator: hysteretic comparator, delta from a capacitor ratio
 * ------------------------------------------------------------------------------------------------
-.subckt comparator AVDD AVSS VIN VREF OUT DSEL0 DSEL1 VBNC VBPC
+.subckt comparator AVDD AVSS VIN VCM OUT DSEL0 DSEL1 VBNC VBPC
 
 * ---------------------------------------------------------------- upper detector, VIN against th
 * The clamp holds xu a little above the gain stage's trip, so xu swings about 0.2 V, not a volt,
@@ -68,20 +68,20 @@ xoutb_p       qr   OUT   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xoutb_n       qr   OUT   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold refresh
-* Driven from OUT and qr, one and two gates after the latch: q and qb finish their swing while the
-* refresh is still closed, so what they couple into th and tl goes to VREF.
-xrefresh_up_n th   OUT   VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
-xrefresh_up_p th   qr    VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
-xrefresh_dn_n tl   qr    VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
-xrefresh_dn_p tl   OUT   VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+* Driven from OUT and qr, one and two gates after the latch. q and qb finish their swing while the
+* refresh is still closed, so what they couple into th and tl goes to VCM.
+xrefresh_up_n th   OUT   VCM  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_up_p th   qr    VCM  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
+xrefresh_dn_n tl   qr    VCM  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 m=1
+xrefresh_dn_p tl   OUT   VCM  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold limits
-* The live threshold node floats. These diodes to VREF keep it within a threshold voltage of VREF,
+* The live threshold node floats. These diodes to VCM keep it within a threshold voltage of VCM,
 * so a node left anywhere at power-up (0.25 V at ff, 3.6 V, 125 C after extraction) stays reachable.
-xlimit_up_n   th   VREF  VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   m=1
-xlimit_up_p   th   VREF  VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
-xlimit_dn_n   tl   VREF  VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   m=1
-xlimit_dn_p   tl   VREF  VREF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_up_n   th   VCM   VCM  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_up_p   th   VCM   VCM  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_dn_n   tl   VCM   VCM  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   m=1
+xlimit_dn_p   tl   VCM   VCM  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 
 * ---------------------------------------------------------------- delay from q to d
 * The starved stage slews dl; the long devices of dn keep the crowbar under 1 uA while dl passes.
@@ -103,7 +103,7 @@ xinv1_p       ds1b DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xinv1_n       ds1b DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- kick selects
-* gu low (ku to VREF) while db and DSEL1 are high; hd high (kd to AVSS) while d and DSEL1 are.
+* gu is low (ku to VCM) while db and DSEL1 are high. hd is high (kd to AVSS) while d and DSEL1 are.
 * The 10 mV pair (gj, hj) does the same from DSEL0.
 xselu_pa      gu   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xselu_pb      gu   DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
@@ -123,23 +123,24 @@ xseljd_na     hj   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xseljd_nb     hj   ds0b  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- kick drivers
-* Their pfets sit in a well of their own at VREF: in the AVDD well the body effect left them
+* Their pfets sit in a well of their own at VCM. In the AVDD well the body effect left them
 * almost off at sf, 3.6 V, -40 C, and a kick took microseconds.
-xkicku_p      ku   gu    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkicku_p      ku   gu    VCM  VCM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xkicku_n      ku   gu    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xkickd_p      kd   hd    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickd_p      kd   hd    VCM  VCM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xkickd_n      kd   hd    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xkickju_p     ju   gj    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickju_p     ju   gj    VCM  VCM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xkickju_n     ju   gj    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xkickjd_p     jd   hj    VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xkickjd_p     jd   hj    VCM  VCM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xkickjd_n     jd   hj    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold capacitors
-* delta = VREF x kick / total on each threshold node: 1 of 16 units, 10 mV from one 2 um unit.
-xcap_up_hold  th   VREF  sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
+* delta is VCM x kick / total on each threshold node. The kick is 1 of 16 units, and one 2 um unit
+* gives the 10 mV setting.
+xcap_up_hold  th   VCM   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
 xcap_up_kick  th   ku    sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 xcap_up_ten   th   ju    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-xcap_dn_hold  tl   VREF  sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
+xcap_dn_hold  tl   VCM   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
 xcap_dn_kick  tl   kd    sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 xcap_dn_ten   tl   jd    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
 .ends comparator

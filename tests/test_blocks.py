@@ -78,7 +78,7 @@ def test_ota_without_a_named_role_refused(tmp_path):
 
 # ---------------------------------------------------------------- comparator plan
 
-def test_comparator_pairs_and_vref_wells_in_rings_of_their_own():
+def test_comparator_pairs_and_vcm_wells_in_rings_of_their_own():
     _, groups = groups_of("comparator", PLANS)
     units = lambda g: [u for row in g.rows for u in row if not u.dummy]
     # A pair may be turned, its drains on the left strips.
@@ -86,9 +86,9 @@ def test_comparator_pairs_and_vref_wells_in_rings_of_their_own():
         (pair,) = [g for g in groups if any(u.gate == reference and {u.left, u.right} & set(drains) for u in units(g))]
         assert all({u.left, u.right} - {tail} <= set(drains) for u in units(pair))
         assert len(units(pair)) == 4 and {u.gate for u in units(pair)} == {"VIN", reference}
-    (vref,) = [g for g in groups if g.ring_net == "VREF"]
-    assert vref.kind == "pfet" and sorted(({u.left, u.right} - {"VREF"}).pop() for u in units(vref)) == ["jd", "ju", "kd", "ku"]
-    assert all(u.bulk != "VREF" for g in groups if g is not vref for u in units(g))
+    (vcm,) = [g for g in groups if g.ring_net == "VCM"]
+    assert vcm.kind == "pfet" and sorted(({u.left, u.right} - {"VCM"}).pop() for u in units(vcm)) == ["jd", "ju", "kd", "ku"]
+    assert all(u.bulk != "VCM" for g in groups if g is not vcm for u in units(g))
 
 
 def test_nearest_first_brings_heavy_nets_to_the_face():

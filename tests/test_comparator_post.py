@@ -11,7 +11,7 @@ import pytest
 from blueprint_cells.benches import comparator as post
 
 ROOT = Path(__file__).resolve().parent.parent
-VREF, VDD, T = 1.5, 3.3, 4e-6
+VCM, VDD, T = 1.65, 3.3, 4e-6
 SLOPES = {"s0": 1e3, "s1": 66.4e3, "s2": 119.5e3}
 A = 0.25
 EDGE = 1e-9
@@ -22,7 +22,7 @@ def comparator_out(corners, dp, dn, td_r, td_f):
     """OUT's transitions (time, state) for VIN given by PWL corners, starting low."""
     state, moves = 0, []
     for (ta, va), (tb, vb) in zip(corners, corners[1:]):
-        level = VREF + dp if state == 0 else VREF - dn
+        level = VCM + dp if state == 0 else VCM - dn
         if state == 0 and va < level <= vb or state == 1 and va > level >= vb:
             t = ta + (tb - ta) * (level - va) / (vb - va)
             state = 1 - state
@@ -69,10 +69,10 @@ def write_run(folder, name, corners, t_end, dp, dn, td_r, td_f, clock=True, d_st
 
 def slow_run(folder, dp, dn, td_r, td_f):
     """The manifest's conditions and slopes, then the slow triangle's run and its windows."""
-    lines = [f"vref {VREF}", f"vdd {VDD}", f"t_clk {T}"] + [f"slope {k} {v:g}" for k, v in SLOPES.items()]
+    lines = [f"vcm {VCM}", f"vdd {VDD}", f"t_clk {T}"] + [f"slope {k} {v:g}" for k, v in SLOPES.items()]
     s0 = SLOPES["s0"]
     t1, t2, t3 = 2 * A / s0, 4 * A / s0, 6 * A / s0
-    corners = [(0.0, VREF - A), (t1, VREF + A), (t2, VREF - A), (t3, VREF + A), (t3 + T, VREF + A)]
+    corners = [(0.0, VCM - A), (t1, VCM + A), (t2, VCM - A), (t3, VCM + A), (t3 + T, VCM + A)]
     lines.append(write_run(folder, "static", corners, t3 + T, dp, dn, td_r, td_f, clock=False))
     for t0, t1_ in ((0, t1), (t2, t3)):
         lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e}")
@@ -87,7 +87,7 @@ def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=Non
     for name in ("s1", "s2"):
         s = SLOPES[name]
         tr, dt = 2 * A / s, step_mv * 1e-3 / s
-        corners, windows = [(0.0, VREF - A)], []
+        corners, windows = [(0.0, VCM - A)], []
         for i in range(n):
             x = (i - n_lo) * dt
             # Rise: OUT crosses x before the edge at T/2 + (8i + 2) T; fall: likewise at the edge 4 T later.
@@ -95,11 +95,11 @@ def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=Non
             start = edge - x - td_r - (A + dp) / s
             top = start + tr
             fall = edge + 4 * T - x - td_f - (A + dn) / s
-            corners += [(start, VREF - A), (top, VREF + A), (fall, VREF + A), (fall + tr, VREF - A)]
+            corners += [(start, VCM - A), (top, VCM + A), (fall, VCM + A), (fall + tr, VCM - A)]
             windows += [f"window {name} {name} rise {start + 50e-9:.9e} {top - 50e-9:.9e}",
                         f"window {name} {name} fall {fall + 50e-9:.9e} {fall + tr - 50e-9:.9e}"]
         t_end = T / 2 + 8 * n * T + T
-        corners.append((t_end, VREF - A))
+        corners.append((t_end, VCM - A))
         lines.append(write_run(folder, name, corners, t_end, dp, dn, td_r, td_f,
                                d_stray=d_stray if name == "s1" else None))
         lines.append(f"step {name} {dt:.6e}")
@@ -118,14 +118,14 @@ def make_bank_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, n_bank=4, n_lo=
     lines = slow_run(folder, dp, dn, td_r, td_f)
 
     # Search run: s1 rise, s1 fall, s2 rise, s2 fall, each ramp 2 T after the last.
-    corners, ramps, t = [(0.0, VREF - A)], [], 2 * T
+    corners, ramps, t = [(0.0, VCM - A)], [], 2 * T
     for name in ("s1", "s2"):
         tr = 2 * A / SLOPES[name]
-        corners += [(t, VREF - A), (t + tr, VREF + A), (t + tr + 2 * T, VREF + A), (t + 2 * tr + 2 * T, VREF - A)]
+        corners += [(t, VCM - A), (t + tr, VCM + A), (t + tr + 2 * T, VCM + A), (t + 2 * tr + 2 * T, VCM - A)]
         ramps += [(name, "rise", t, t + tr), (name, "fall", t + tr + 2 * T, t + 2 * tr + 2 * T)]
         t += 2 * tr + 4 * T
     t_end = t + T
-    corners.append((t_end, VREF - A))
+    corners.append((t_end, VCM - A))
     moves = comparator_out(corners, dp, dn, td_r, td_f)
     out = [(0.0, 0.0)]
     for tm, state in moves:
@@ -261,7 +261,7 @@ def test_garbled_waveform_fails(tmp_path):
         figures(tmp_path)
 
 
-@pytest.mark.parametrize("key", ["vdd", "slope", "step_not_needed", "window"])
+@pytest.mark.parametrize("key", ["vcm", "vdd", "slope", "step_not_needed", "window"])
 def test_missing_manifest_line_fails(tmp_path, key):
     if key == "step_not_needed":
         make_folder(tmp_path, drop=("step",))
@@ -269,6 +269,14 @@ def test_missing_manifest_line_fails(tmp_path, key):
         return
     make_folder(tmp_path, drop=(key,))
     with pytest.raises(post.ComparatorError, match=f"no {key}|no rise window|no fall window"):
+        figures(tmp_path)
+
+
+def test_manifest_with_vref_for_vcm_fails(tmp_path):
+    make_folder(tmp_path)
+    path = tmp_path / post.MANIFEST
+    path.write_text(path.read_text().replace(f"vcm {VCM}", f"vref {VCM}"))
+    with pytest.raises(post.ComparatorError, match="unparsed line 'vref"):
         figures(tmp_path)
 
 

@@ -2,7 +2,7 @@
 # comparator.py: the comparator bench's thresholds as the loop sees them
 # ------------------------------------------------------------------------------------------------
 """The deck writes into its run folder a manifest, comparator_cases.txt:
-    vref 1.5
+    vcm 1.65
     vdd 3.3
     t_clk 4e-06
     slope s0 1000                          V/s: s0 the slow ramp, s1 and s2 the loop's slopes
@@ -13,15 +13,14 @@
     window RUN SLOPE rise|fall T0 T1       one judged ramp of that run at that slope, in seconds
     probe RUN SLOPE rise|fall T0 T1        a ramp that placed the search: for the delay only
     current comparator|sampler I           mean supply current, nA
-Static (s0): the threshold is U = VIN - VREF (rise) or VREF - VIN (fall) where OUT first crosses mid-supply
-on the last window of each sense. Loop slopes: over every window of the slope, each rising CLK edge of each
-sampler gives U at the edge, less the sampler's delay, and whether that sampler caught the crossing (D after
-it); the loop's threshold
-is the smallest U caught, bracketed within RESOLUTION_MV by an edge below it that was not. D may change only
-within T_CQ_MAX after a rising edge of its own CLK: a sampler that did not hold leaves the result undecided.
-The comparator's delay on a ramp at slope s is (U at OUT's crossing - static threshold) / (s - s0), the
-static threshold's own lag removed. Anything missing, garbled or undecided is an error (exit 1), never a
-figure.
+On the slow ramp (s0) the threshold is U = VIN - VCM (rise) or VCM - VIN (fall) where OUT first crosses
+mid-supply on the last window of each sense. At the loop's slopes every rising CLK edge of each sampler, over
+every window of the slope, gives U at the edge less the sampler's delay, and whether that sampler caught the
+crossing (D after it). The loop's threshold is the smallest U caught, bracketed within RESOLUTION_MV by an
+edge below it that was not. D may change only within T_CQ_MAX after a rising edge of its own CLK, and a
+sampler that did not hold leaves the result undecided. The comparator's delay on a ramp at slope s is
+(U at OUT's crossing - static threshold) / (s - s0), with the static threshold's own lag removed. Anything
+missing, garbled or undecided is an error (exit 1), never a figure.
 """
 import bisect
 import sys
@@ -56,7 +55,7 @@ def read_manifest(path):
         line = " ".join(words)
         key = words[0]
         try:
-            if key in ("vref", "vdd", "t_clk") and len(words) == 2 and key not in found:
+            if key in ("vcm", "vdd", "t_clk") and len(words) == 2 and key not in found:
                 found[key] = _float(words[1], where)
             elif key == "slope" and len(words) == 3 and words[1] in SLOPES and words[1] not in found["slopes"]:
                 found["slopes"][words[1]] = _float(words[2], where)
@@ -88,7 +87,7 @@ def read_manifest(path):
                 raise ComparatorError(f"{where}: unparsed line {line!r}")
         except RangeError as error:
             raise ComparatorError(str(error)) from None
-    for key in ("vref", "vdd", "t_clk"):
+    for key in ("vcm", "vdd", "t_clk"):
         if key not in found:
             raise ComparatorError(f"{path.name}: no {key} line")
     for name in SLOPES:
@@ -172,10 +171,10 @@ class Run:
         return found
 
 
-def _u(run, t, sense, vref):
-    """U at time t: VIN - VREF on a rising ramp, VREF - VIN on a falling one."""
+def _u(run, t, sense, vcm):
+    """U at time t: VIN - VCM on a rising ramp, VCM - VIN on a falling one."""
     vin = run.at("vin", t)
-    return vin - vref if sense == "rise" else vref - vin
+    return vin - vcm if sense == "rise" else vcm - vin
 
 
 def check_slope(run, window, slope):
@@ -201,13 +200,13 @@ def first_crossing(run, window, vmid):
     return t, len(found)
 
 
-def static_threshold(run, window, vref, vmid):
+def static_threshold(run, window, vcm, vmid):
     """(U at OUT's first crossing, number of OUT crossings) on a slow ramp."""
     t, count = first_crossing(run, window, vmid)
-    return _u(run, t, window[2], vref), count
+    return _u(run, t, window[2], vcm), count
 
 
-def edge_decisions(run, window, vref, vdd, t_clk):
+def edge_decisions(run, window, vcm, vdd, t_clk):
     """(U at the edge, caught) for each rising CLK edge of each sampler in the window, and the count of D's
     glitches (a change undone before the next edge): caught when D after the edge has taken the ramp's side
     (high on a rise, low on a fall), read half a period later; a D between the rails, or one that changes
@@ -236,7 +235,7 @@ def edge_decisions(run, window, vref, vdd, t_clk):
             else:
                 raise ComparatorError(f"run {run.name}: {d_name.upper()} is {d:.3f} V half a period after the edge "
                                       f"at {t:g} s: undecided")
-            pairs.append((_u(run, t - delay, sense, vref), high == (sense == "rise")))
+            pairs.append((_u(run, t - delay, sense, vcm), high == (sense == "rise")))
     return pairs, glitches
 
 
@@ -261,18 +260,18 @@ def loop_threshold(pairs, resolution_mv=RESOLUTION_MV):
     return u_loop, gap
 
 
-def comparator_delay(run, window, threshold, slope, slope0, vref, vmid):
+def comparator_delay(run, window, threshold, slope, slope0, vcm, vmid):
     """The comparator's delay on one ramp: U at OUT's first crossing less the static threshold, over the
     difference of the slopes (the static threshold holds slope0 x the same delay)."""
     t_out, _ = first_crossing(run, window, vmid)
-    return (_u(run, t_out, window[2], vref) - threshold) / (slope - slope0)
+    return (_u(run, t_out, window[2], vcm) - threshold) / (slope - slope0)
 
 
 def evaluate(folder):
     """Judge a run folder: (lines to print, {(case, sense): threshold in mV})."""
     folder = Path(folder)
     manifest = read_manifest(folder / MANIFEST)
-    vref, vdd, t_clk = manifest["vref"], manifest["vdd"], manifest["t_clk"]
+    vcm, vdd, t_clk = manifest["vcm"], manifest["vdd"], manifest["t_clk"]
     vmid = vdd / 2
     slopes = manifest["slopes"]
     runs = {name: Run(name, paths, [(d, c, late) for run, d, c, late in manifest["samplers"] if run == name])
@@ -287,7 +286,7 @@ def evaluate(folder):
     # Static: the last window of each sense; the earlier ones are printed beside it.
     static = {}
     for sense in SENSES:
-        found = [static_threshold(runs[w[0]], w, vref, vmid) for w in windows if w[1] == "s0" and w[2] == sense]
+        found = [static_threshold(runs[w[0]], w, vcm, vmid) for w in windows if w[1] == "s0" and w[2] == sense]
         static[sense] = found[-1][0]
         for k, (u, count) in enumerate(found, 1):
             lines.append(f"slow {sense} {k} of {len(found)}: {u * 1e3:.3f} mV, OUT crossed mid-supply {count} times")
@@ -304,7 +303,7 @@ def evaluate(folder):
             mine = [w for w in windows if w[1] == name and w[2] == sense]
             pairs = []
             for window in mine:
-                found, count = edge_decisions(runs[window[0]], window, vref, vdd, t_clk)
+                found, count = edge_decisions(runs[window[0]], window, vcm, vdd, t_clk)
                 pairs += found
                 glitches += count
             try:
@@ -312,7 +311,7 @@ def evaluate(folder):
             except ComparatorError as error:
                 raise ComparatorError(f"slope {name} {sense}: {error}") from None
             ramps = mine + [w for w in probes if w[1] == name and w[2] == sense]
-            t_cmp = [comparator_delay(runs[w[0]], w, static[sense], slope, slopes["s0"], vref, vmid) for w in ramps]
+            t_cmp = [comparator_delay(runs[w[0]], w, static[sense], slope, slopes["s0"], vcm, vmid) for w in ramps]
             delays += t_cmp
             figures[(name, sense)] = u_loop * 1e3
             lines.append(f"slope {name} {sense}: {len(pairs)} edges on {len(mine)} ramps, "

@@ -11,11 +11,11 @@ SHORT = ("xu", "xd", "dl", "yu", "yd", "tu", "td", "zu", "zd", "pu", "pd", "sb",
          "d", "db", "q", "qb", "dn", "vcl")
 
 # Nets whose wire length does not matter when a row is ordered.
-QUIET = ("AVDD", "AVSS", "VREF", "VBNC", "VBPC")
+QUIET = ("AVDD", "AVSS", "VCM", "VBNC", "VBPC")
 
-# Floating threshold nodes: their spines stand beside shields or empty slots only.
+# Floating threshold nodes, whose spines stand beside shields or empty slots only.
 APART   = ("th", "tl")
-SHIELDS = ("VREF", "AVSS")
+SHIELDS = ("VCM", "AVSS")
 
 
 # ---------------------------------------------------------------- groups
@@ -35,7 +35,7 @@ def group(name, rows, order=()):
 
 
 def plan(sch):
-    # Kick drivers' pfets, in a well of their own at VREF
+    # Kick drivers' pfets, in a well of their own at VCM
     groups = [group("kick_p", [logic(sch, "xkp", ["xkicku_p", "xkickd_p", "xkickju_p", "xkickjd_p"])])]
 
     # Detectors: the pair, and every pfet on its high-impedance node in one group above it

@@ -20,13 +20,13 @@ clamp carries about 1 nA at the trip and moves the threshold by 2 to 7 mV (run G
 device's current grows exponentially, so zu rises fast on the edge that matters. The clamp drains
 into the tail, so a detector draws its tail current and no more.
 
-Each threshold node carries 15 MIM units of 6 x 6 um to VREF and one kick unit. While the other
-threshold is live, the node is held at VREF through a transmission gate and its kick plate sits at
-AVSS (th) or VREF (tl). When the node becomes live the gate opens, and one delay later the kick plate
-moves by VREF, so th = VREF + delta and tl = VREF - delta. The kick comes well before VIN can reach
+Each threshold node carries 15 MIM units of 6 x 6 um to VCM and one kick unit. While the other
+threshold is live, the node is held at VCM through a transmission gate and its kick plate sits at
+AVSS (th) or VCM (tl). When the node becomes live the gate opens, and one delay later the kick plate
+moves by VCM, so th = VCM + delta and tl = VCM - delta. The kick comes well before VIN can reach
 the new threshold: after a flip VIN must travel twice delta, which takes at least 4.5 us at the
 loop's steepest slope. The refresh gates are driven one and two gates after the latch, so the latch's own
-swing couples into VREF and not into a floating node.
+swing couples into VCM and not into a floating node.
 
 Further details each fix a failure seen in the scratch runs of run G, as the table below gives.
 
@@ -34,8 +34,8 @@ Further details each fix a failure seen in the scratch runs of run G, as the tab
 |---|---|
 | set and reset gates pulled up through 25 nA sources | a plain gate drew 25 uA while zu lingered near mid-supply on a slow ramp |
 | zu and zd cleared to AVSS as their detector is disarmed | a detector re-armed with its gain node still high fired at once, and the latch oscillated after extraction |
-| kick drivers' pfets in a well of their own at VREF | in the AVDD well the body effect left them almost off at sf, 3.6 V, -40 C |
-| long diodes from th and tl to VREF | a threshold node left floating at power-up sat at 0.25 V after extraction at ff, 3.6 V, 125 C, where VIN could not reach it |
+| kick drivers' pfets in a well of their own at VCM | in the AVDD well the body effect left them almost off at sf, 3.6 V, -40 C |
+| long diodes from th and tl to VCM | a threshold node left floating at power-up sat at 0.25 V after extraction at ff, 3.6 V, 125 C, where VIN could not reach it |
 | starved delay stage followed by a long-channel inverter | the delay's slow edge would otherwise drive a plain gate through its crowbar |
 
 ## 2. Why delta comes from a capacitor ratio
@@ -44,7 +44,7 @@ Delta must stay within 80 to 120 mV from -40 to 125 C at every corner, with the 
 and the loop's lag inside the same band. An offset made from a current or size ratio in weak
 inversion is n U_T ln(ratio), which grows by 1.7 times from -40 to 125 C. In strong inversion it
 follows the overdrive, which changes with mobility by a similar amount. A ratio of MIM capacitors
-kicked by VREF depends on neither temperature nor supply: delta = VREF x C_kick / C_total, about 92
+kicked by VCM depends on neither temperature nor supply: delta = VCM x C_kick / C_total, about 92
 mV for one unit in sixteen less the node's own wiring and gate capacitance. What moves with
 temperature is the clamp's early trip, 2 to 7 mV, and the lag.
 
@@ -64,8 +64,8 @@ threshold node, about 11 mV as estimated from the area ratio; it was not simulat
 |---|---|---|
 | AVDD, AVSS | supply | 3.0 to 3.6 V |
 | VIN | in | the integrator's output U |
-| VREF | in | the reference the thresholds sit about; also the kick voltage |
-| OUT | out | high above VREF + delta, low below VREF - delta |
+| VCM | in | the reference the thresholds sit about; also the kick voltage |
+| OUT | out | high above VCM + delta, low below VCM - delta |
 | DSEL0, DSEL1 | in | delta setting, AVDD logic |
 | VBNC, VBPC | in | the comparator's bias gates from `bias`, 50 nA units |
 
@@ -128,7 +128,7 @@ takes 11 to 22 nA over one clock period that holds a decision.
 The comparator bench makes two runs, each opening with the settling sweep of VIN from 0.3 V to 0.3 V
 below AVDD and back, since the threshold nodes may start anywhere.
 
-Run 1 holds the loop's slopes. VIN ramps between VREF -/+ 0.4 V, each judged ramp after one of the
+Run 1 holds the loop's slopes. VIN ramps between VCM -/+ 0.4 V, each judged ramp after one of the
 same slope in the other sense, as in the loop: s1 down, s1 up, s1 down, s2 up, s2 down, s2 up, the
 last two of each slope judged. Four samplers decide each judged ramp. Their clocks are made from OUT's
 own crossing, one step of 1.5 mV of U apart, from one step before the crossing to two after it; the
@@ -137,7 +137,7 @@ the loop sees it is U at the first caught edge, with a missed one within 1.5 mV 
 own sampler stays on OUT, unclocked, as its only load. Run 1 also gives the comparator's current over
 the ramps and the sampler's current over one period about each of its edges.
 
-Run 2 is the slow triangle from VREF up to +0.2 V, down to -0.2 V and up again, at 2 mV/us end to end.
+Run 2 is the slow triangle from VCM up to +0.2 V, down to -0.2 V and up again, at 2 mV/us end to end.
 The fall and the second rise are judged. The middle is not crossed faster: a threshold node droops
 while it floats, and a faster middle raised the lowest slow threshold by 0.9 mV at ff_3v6_125 after
 extraction (scratch run J).
@@ -169,10 +169,10 @@ and the coupling of th and tl are in the comparator layout note.
 
 ## 9. Planted faults
 
-One patch, tests/faults/hysteresis_short.patch, draws the upper kick driver's output ku as VREF in
-the comparator's layout only, as a metal strap from ku to VREF would. The strap sits at the driver
+One patch, tests/faults/hysteresis_short.patch, draws the upper kick driver's output ku as VCM in
+the comparator's layout only, as a metal strap from ku to VCM would. The strap sits at the driver
 because the MIM array refuses a unit with both plates on one net. th then gets no kick and the upper
-threshold sits at VREF. The schematic keeps ku.
+threshold sits at VCM. The schematic keeps ku.
 
 The table below gives what each entry of the fault table sees.
 

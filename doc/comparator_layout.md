@@ -14,7 +14,7 @@ heights do not overlap share a slot, and the nets listed first in the plan's SHO
 nearest the groups. A net with spines in several channels is joined by met3 bridges over the columns
 between them. A net wired by a single track takes no spine at all.
 
-The spine of a net in the plan's APART (th and tl) has only a spine of a net in SHIELDS (VREF and
+The spine of a net in the plan's APART (th and tl) has only a spine of a net in SHIELDS (VCM and
 AVSS), or an empty slot, on each side wherever their heights overlap. A group may name nets whose
 tracks come first in each of its rows, bottom up. Each input pair uses this to run its AVSS gate
 track between VIN and its threshold node. `groups.stack`, the single column of the other blocks, is
@@ -23,7 +23,7 @@ unchanged, and those blocks build to the same shapes as before.
 ## 2. Groups
 
 The plan places each input pair common-centroid in a ring of its own, with its dummies tied to AVSS.
-The four pfets whose bulk is VREF sit in an n-tap ring on VREF. Each threshold node has a MIM array
+The four pfets whose bulk is VCM sit in an n-tap ring on VCM. Each threshold node has a MIM array
 of 16 units of 6 x 6 um in a dummy ring, and its 2 x 2 um unit sits in a dummy ring of its own.
 
 Each detector keeps its high-impedance node inside one column. Its load group holds every pfet on
@@ -106,7 +106,7 @@ to both nodes. That covers q, qb, sb, rb, d, db, dl, dn, gu, hd, gj, hj, sn and 
 | zd | 0.00 | 0.01 |
 | th or tl, each other | 0.00 | 0.00 |
 | VIN | 0.50 | 0.68 |
-| VREF | 65.83 | 69.25 |
+| VCM | 65.83 | 69.25 |
 | AVSS | 34.08 | 32.80 |
 
 The MIM array of one threshold node, drawn alone by `standalone.mim_array(6.0, [("VREF", 15), ("ku",
