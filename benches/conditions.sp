@@ -39,10 +39,10 @@
 .param iref_min   = 124n
 * Largest input magnitude of the range.
 .param iin_max    = 100n
-* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction,
-* 110.4 mV at ss_3v0_125 when its clocks were placed from a probe run (109.1 mV since they follow OUT),
-* rounded up to 1 mV. It already holds the comparator's lag.
-.param delta_loop = 0.111
+* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction
+* with VCM at 1.65 V, 118.05 mV at ss_3v0_125, rounded up to 1 mV. The thresholds are a capacitor
+* ratio of VCM, so they moved up by about a tenth when VCM rose from 1.5 V.
+.param delta_loop = 0.119
 * PLANNING: OTA feed-through, the change of I/Gm when D flips.
 .param v_feed     = 0.12
 * Comparator delay: the longest the comparator bench measured after extraction (705 ns at

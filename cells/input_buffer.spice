@@ -85,7 +85,7 @@ xcasc         OUT        vcas    x          AVSS sky130_fd_pr__nfet_g5v0d10v5 w=
 * V_GS, which is the pass device's V_DS. The current returns through the VREF pin.
 xlevel_src    vcas       VBP     AVDD       AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
 xlevel        vcas       vcas    VREF       AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
-xlevel_cap    AVSS       vcas    AVSS       AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+xlevel_cap    AVSS       vcas    AVSS       AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 m=2
 
 * ---------------------------------------------------------------- regulating amplifier
 * IIN drives the output side, so the pass gate falls as IIN rises. The cascoded load keeps both
@@ -99,7 +99,8 @@ xload_out     top_out    ldiode  AVDD       AVDD sky130_fd_pr__pfet_g5v0d10v5 w=
 xcasc_ref     ldiode     VCP     top_ref    AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 xcasc_out     gate       VCP     top_out    AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 
-* Pass gate held against AVSS: the gate is the loop's slow pole, and its 0.3 pF keeps the
-* cascode's residual coupling small.
-xgate_cap     AVSS       gate    AVSS       AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+* Pass gate held against AVSS: the gate is the loop's slow pole. Its 1 pF, with 0.6 pF on the
+* cascode's gate, holds the kick after extraction near half its limit: with a third and a half of
+* them, the wiring's coupling took it to 1.06 % at ff, 3.0 V, -40 C.
+xgate_cap     AVSS       gate    AVSS       AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 m=3
 .ends input_buffer

@@ -180,13 +180,14 @@ The table below lists every finding with its case, severity, fix and cover.
      - The comparator bench ramps slowly and at the loop's slopes, with the decision sampled by
        the sampler at CLK. Every value it prints is judged by delta_pos and delta_neg, and the
        model and the swing sum take the loop's delta. The comparator has two detectors, a
-       set-reset latch, and delta from a MIM capacitor ratio of VREF refreshed on the idle
+       set-reset latch, and delta from a MIM capacitor ratio of VCM refreshed on the idle
        threshold. The cap bank's 20 um units lower the loop's slopes by three, so the extracted
        comparator's lag fits the band.
      - delta_pos and delta_neg met at 17 corners: 84.59 to 96.18 mV on the schematic, 81.74 to
-       109.05 mV after extraction (comparator design note, section 5, runs H and I). The measured
-       loop delta (111 mV) and delay (0.71 us) replace the planning values in the shared bench
-       conditions. The threshold extraction of the post script is tested in
+       109.05 mV after extraction (comparator design note, section 5, runs H and I), and 91.05
+       to 118.05 mV after extraction with VCM at 1.65 V (comparator design note, run J). The
+       measured loop delta (119 mV) and delay (0.71 us) replace the planning values in the shared
+       bench conditions. The threshold extraction of the post script is tested in
        tests/test_comparator_post.py. The rows under mismatch are missed and pending.
    * - B1
      - CI over its limit on two cores
@@ -248,7 +249,11 @@ The table below lists every finding with its case, severity, fix and cover.
        offset from VREF.
      - The failure is measured. At +100 nA with the electrode on the summing node, D runs in
        bursts of about 86 periods at -1 and 10 at +1 (integrator design note, section 6,
-       run C). The buffer and its rows come with issue 10 and are pending until then.
+       run C). ``input_buffer`` is built. buffer_kick and buffer_hold are met at 17 corners
+       after extraction and on the schematic (input buffer design note, section 6, runs P and
+       A). Through the buffer, D is +1 in runs of three periods about 35 periods apart at
+       +100 nA (section 8, run Q). The buffer's start after the electrode is released from
+       0 V is missed and stands in the pending list.
    * - S2
      - Nothing sets the integrator's starting voltage
      - Compensation leaves U anywhere within one reference step below the lower threshold, and
@@ -303,8 +308,9 @@ The table below lists every finding with its case, severity, fix and cover.
        i_ota and i_bias judge them in the post-extraction run. The OTA meets 700 nA at all 17
        corners, 679.4 nA at most. The bias misses 150 nA at all 17, 370.1 nA at most, and stands
        in the pending list (integrator_ota and bias design note, section 4, run E). The row
-       i_comparator waits for the comparator bench's figure. The references' and the buffer's
-       rows come with their blocks, and supply_current with issue 11.
+       i_comparator waits for the comparator bench's figure. The buffer's bench prints i_buffer_na,
+       176.2 to 181.0 nA after extraction against 190 nA (input buffer design note, section 6,
+       run P). supply_current comes with issue 11.
    * - R3
      - The gain fault asks for a device the kit lacks
      - A tenth of a 4 um wide device is under the 0.42 um minimum width of both thick-oxide
@@ -351,9 +357,9 @@ The table below lists every finding with its case, severity, fix and cover.
      - The input buffer of S1, so the references never drive the electrode. The model takes
        the buffer's and the amplifier's settling into dnl. One run of buffer and integrator with
        the electrode, before the channel is laid out, must show the per-period recursion.
-     - As S1. The bursts are measured (integrator design note, section 6, run C). The buffer,
-       its rows and that run come with issue 10, and the model's part with the sequencer,
-       counter and model issue, not filed yet.
+     - As S1. The run of buffer and integrator with the electrode is in the input buffer
+       design note, section 8 (run Q). The model's part comes with the sequencer, counter and
+       model issue, not filed yet.
    * - C2
      - Nothing sets the integrator's starting voltage, and the carry bench hides it
      - One period moves U by one LSB's worth, and compensation ends anywhere within one
@@ -390,8 +396,6 @@ cover it brings.
 
    * - issue or work
      - rows
-   * - issue 10, input buffer
-     - S1, C1
    * - issue 11, channel laid out whole
      - the range on the real loop for O1 and B2, and supply_current for R2
    * - sequencer, counter and model, not filed yet

@@ -11,9 +11,9 @@
 vdd  avdd 0 {vdd}
 iref avdd iref {iref}
 xref avdd 0 iref 0 vcm out_ref references
-vcm     vcm     0 {vref}
-vout_r  out_ref 0 {vref}
-vout    out     0 {vref}
+vcm     vcm     0 {vcm}
+vout_r  out_ref 0 {vcm}
+vout    out     0 {vcm}
 vd d 0 pulse(0 {vdd} 4u 10n 10n {4u-10n} 8u)
 
 xswitch s1 d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5

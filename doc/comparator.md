@@ -4,6 +4,13 @@ The hysteretic comparator of the loop, with delta set by DSEL, and the sampler t
 decision at CLK. Each figure below names the run that made it (section 11). The layout is described
 in the comparator layout note.
 
+The figures of sections 2 to 10 were made with the comparator's reference at 1.5 V. It is now VCM,
+at 1.65 V, and the thresholds are a capacitor ratio of it, so they rose by about a tenth. After
+extraction at the 17 corners delta_pos is now 91.05 to 117.03 mV and delta_neg 95.76 to 118.05 mV,
+highest at ss_3v0_125, with the longest delay 684.6 ns (run M). At tt on the schematic the slow ramp
+gives 98.48 and 98.30 mV against 88.93 and 89.12 mV at 1.5 V (run N). The margin to 120 mV is about
+2 mV.
+
 ## 1. How the comparator works
 
 Two detectors watch VIN, one against the upper threshold th and one against the lower threshold tl.
@@ -229,3 +236,7 @@ step count. The pre-extraction run judges no layout, so neither entry can fail t
 - L: in a copy of the project with tests/faults/hysteresis_short.patch applied, 2026-12-22:
   `make layout`, `signoff run signoff/channel.toml --only lvs -j 3` against the same on a clean copy,
   and `signoff sim signoff/channel.toml comparator -j 3 --samples 0`.
+- M: `signoff sim signoff/channel.toml comparator -j 3 --samples 0`, 2026-12-22, at commit 46c33f1 (the
+  comparator's reference renamed VCM, VCM at 1.65 V), after extraction.
+- N: `signoff sim signoff/channel.toml comparator --schematic --corner tt -j 1` at the same commit, and a
+  scratch copy of its tt deck with VCM at 1.5 V, not committed.

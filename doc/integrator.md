@@ -5,6 +5,11 @@ range bench. Figures on the schematic (runs A, B) and after extraction (runs D, 
 earlier bank of 11.5 um units. The bank now uses 20 um units, and section 8 gives its figures (runs
 G and H).
 
+Since the input buffer, the integrator's reference is VCM at 1.65 V, its input is the buffer's
+output, and OUT carries a load of about 1 pF against ringing. The range bench runs through the
+buffer. The input buffer design note gives those figures (sections 8 and 9). The figures below were
+made with the reference and the electrode at 1.5 V on the summing node.
+
 ## 1. Figures
 
 | figure | value | run |
