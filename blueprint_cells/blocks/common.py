@@ -132,6 +132,37 @@ def pair_of(sch, prefix, a, b, tie=None):
                              da["s"], da["b"], tie=tie)
 
 
+def chain_segments(sch, name, skip=()):
+    """The segments x{name}_1 up, taken from the schematic: (segments, series nodes, top node).
+
+    The segments must run from the bulk rail on one gate and size, and their series nodes may reach
+    no other device but those of the kinds in skip.
+    """
+    segments, k = [], 1
+    while f"x{name}_{k}" in sch.devices:
+        segments.append(sch.take(f"x{name}_{k}"))
+        k += 1
+    if not segments:
+        raise lo.LayoutError(f"{sch.name}: no segments x{name}_1 up")
+    first = segments[0]
+    node, inner = first["b"], []
+    for k, d in enumerate(segments, 1):
+        if (d["kind"], d["w"], d["l"], d["g"], d["b"], d["m"]) != (first["kind"], first["w"], first["l"], first["g"], first["b"], 1):
+            raise lo.LayoutError(f"{sch.name}: x{name}_{k} differs from x{name}_1 in kind, size, gate, bulk or m")
+        if d["s"] != node:
+            raise lo.LayoutError(f"{sch.name}: x{name}_{k} does not sit on {node}")
+        inner.append(node)
+        node = d["d"]
+
+    # Series nodes reach their two segments only
+    chain = {f"x{name}_{k}" for k in range(1, len(segments) + 1)}
+    tapped = [n for n in inner[1:] if any(n in (d["d"], d["g"], d["s"], d["b"]) for inst, d in sch.devices.items()
+                                          if inst not in chain and d["kind"] not in skip)]
+    if tapped:
+        raise lo.LayoutError(f"{sch.name}: series nodes of {name} reach other devices: {', '.join(tapped)}")
+    return segments, inner, node
+
+
 def row_of(sch, prefix, names, dummies=True):
     """One row of plain units (sources, diodes, switches) of one kind; dummies tied to the bulk."""
     units = []

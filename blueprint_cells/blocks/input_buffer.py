@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 from .. import layout as lo
 from ..primitives.switched_source import chain_rows, series_nodes
-from .common import arranged, nearest_first, pair_of, row_of, swapped
+from .common import arranged, chain_segments, nearest_first, pair_of, row_of, swapped
 
 WHAT = "input buffer: pass device, cascode, regulating amplifier and bias pair"
 
@@ -23,32 +23,10 @@ def chain_of(sch, name):
     The segments must run from the bulk rail on one gate and size, and their series nodes may reach
     no other device.
     """
-    segments, k = [], 1
-    while f"x{name}_{k}" in sch.devices:
-        segments.append(sch.take(f"x{name}_{k}"))
-        k += 1
-    if not segments:
-        raise lo.LayoutError(f"{sch.name}: no segments x{name}_1 up")
+    segments, _, node = chain_segments(sch, name)
     first = segments[0]
-    if first["s"] != first["b"]:
-        raise lo.LayoutError(f"{sch.name}: x{name}_1 does not sit on its bulk rail {first['b']}")
-    node, inner = first["s"], []
-    for k, d in enumerate(segments, 1):
-        if (d["kind"], d["w"], d["l"], d["g"], d["b"], d["m"]) != (first["kind"], first["w"], first["l"], first["g"], first["b"], 1):
-            raise lo.LayoutError(f"{sch.name}: x{name}_{k} differs from x{name}_1 in kind, size, gate, bulk or m")
-        if d["s"] != node:
-            raise lo.LayoutError(f"{sch.name}: x{name}_{k} does not sit on {node}")
-        inner.append(node)
-        node = d["d"]
     if len(segments) % PER_ROW:
         raise lo.LayoutError(f"{sch.name}: {len(segments)} segments of {name} do not fill rows of {PER_ROW}")
-
-    # Series nodes reach their two segments only
-    chain = {f"x{name}_{k}" for k in range(1, len(segments) + 1)}
-    tapped = [n for n in inner[1:] if any(n in (d["d"], d["g"], d["s"], d["b"]) for inst, d in sch.devices.items()
-                                          if inst not in chain)]
-    if tapped:
-        raise lo.LayoutError(f"{sch.name}: series nodes of {name} reach other devices: {', '.join(tapped)}")
     return first["kind"], first["w"], first["l"], len(segments), first["g"], first["b"], node, first["b"]
 
 

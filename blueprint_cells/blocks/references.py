@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 from .. import layout as lo
 from ..primitives.switched_source import series_nodes, unit_rows
-from .common import arranged, nearest_first, row_of
+from .common import arranged, chain_segments, nearest_first, row_of
 
 WHAT = "reference source and sink, mirrored from IREF and steered by D"
 
@@ -37,28 +37,8 @@ def source_of(sch, name, roles):
     from its top. End dummies are short, since all chains of a group stand in rows alike and an end
     effect falls on every chain the same.
     """
-    segments, k = [], 1
-    while f"x{name}_{k}" in sch.devices:
-        segments.append(sch.take(f"x{name}_{k}"))
-        k += 1
-    if not segments:
-        raise lo.LayoutError(f"{sch.name}: no segments x{name}_1 up")
+    segments, _, node = chain_segments(sch, name, skip=("mim",))
     first = segments[0]
-    node, inner = first["b"], []
-    for k, d in enumerate(segments, 1):
-        if (d["kind"], d["w"], d["l"], d["g"], d["b"], d["m"]) != (first["kind"], first["w"], first["l"], first["g"], first["b"], 1):
-            raise lo.LayoutError(f"{sch.name}: x{name}_{k} differs from x{name}_1 in kind, size, gate, bulk or m")
-        if d["s"] != node:
-            raise lo.LayoutError(f"{sch.name}: x{name}_{k} does not sit on {node}")
-        inner.append(node)
-        node = d["d"]
-
-    # Series nodes reach their two segments only, as the joins draw them
-    chain = {f"x{name}_{k}" for k in range(1, len(segments) + 1)}
-    tapped = [n for n in inner[1:] if any(n in (d["d"], d["g"], d["s"], d["b"]) for inst, d in sch.devices.items()
-                                          if inst not in chain and d["kind"] != "mim")]
-    if tapped:
-        raise lo.LayoutError(f"{sch.name}: series nodes of {name} reach other devices: {', '.join(tapped)}")
 
     switches = [(role, sch.take(f"x{name}_{role}")) for role in roles]
     sizes = {(d["w"], d["l"]) for _, d in switches}
