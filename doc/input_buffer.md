@@ -115,16 +115,17 @@ disturbance within the period, and at ff, 3.0 V, -40 C. The offset is a gain-and
 the converter, like the references' mismatch. It comes from the sink and source chains, each of
 six segments, and its spread under mismatch was not run.
 
-The start is missed. With IIN and the electrode held at 0 V and then released, the amplifier
-drives the pass gate to the rail and the pass device into triode. IIN then rises at once to the
-electrode's potential, and the electrode, 1 nF behind 10 kohm, keeps IIN within a few mV of VREF
-while the loop recovers. The amplifier's error, and with it the current that discharges the pass
-gate, stays small, so the gate falls at about 5 mV/us and IIN drifts 25 mV above VREF within the
-20 periods. A power-up from 0 V of every node behaves alike: the references' IREF diode takes about
-170 us to charge, and IIN swings from -29 to +19 mV over the next 400 us (run S, tt). The loop is
-slow and lightly damped with a large electrode, since the amplifier and the double layer act as
-two integrators in series. A lead zero at the pass gate, or a clamp that keeps the pass device out
-of triode, are the next steps. Row buffer_start stands in the pending list.
+The start is missed. With IIN and the electrode held at 0 V and then released, the amplifier drives
+the pass gate to the rail and the pass device into triode. IIN then rises at once to the electrode's
+potential, and the electrode, 1 nF behind 10 kohm, keeps IIN within a few mV of VREF while the loop
+recovers. The amplifier's error, and with it the current that discharges the pass gate, stays small,
+so the gate fell at about 5 mV/us with the earlier 0.3 pF on it (run S), and IIN drifts 25 mV above
+VREF within the 20 periods (runs A and P). A power-up from 0 V of every node behaves alike: the
+references' IREF diode takes about 170 us to charge, and IIN swung from -29 to +19 mV over the next
+400 us (run S, tt, with the earlier 0.3 pF). The loop is slow and lightly damped with a large
+electrode, since the amplifier and the double layer act as two integrators in series. A lead zero at
+the pass gate, or a clamp that keeps the pass device out of triode, are the next steps. Row
+buffer_start stands in the pending list.
 
 ## 7. The bench
 
@@ -211,7 +212,8 @@ capacitors, the tail, the level branch and the loads. The area is on the pending
   capacitors. The clean-clone CI run gives the same rows (README, section 3).
 - Q: `make study DECK=benches/studies/range_recursion.sp`, tt, schematic.
 - R: `signoff sim signoff/channel.toml range --schematic -j 2`, 17 corners, delta_loop 119 mV.
-- S: a scratch copy of the buffer bench's start run with every node started from 0 V (`uic`), 600 us,
-  tt, schematic.
+- S: scratch copies of the buffer bench's start run at tt on the schematic with 0.3 pF on each gate:
+  the release from 0 V with the internal nodes written, and a start of every node from 0 V (`uic`),
+  600 us, not kept.
 - V: `signoff sim signoff/channel.toml buffer --schematic --corner C --at vref=0.8,0.9,1.1,1.2,1.3 -j 1`
   for the four corners of section 5, with the final capacitors.
