@@ -174,10 +174,10 @@ D follows the per-period recursion's pattern of short runs.
 
 With only the buffer's output on the summing node, the integrator's amplifier sees almost no load
 through the bank. It rang at about 3 MHz while carrying 225 nA at ff, 3.6 V, 125 C, with the summing
-node swinging 0.45 V (run D1). The electrode's capacitance had damped it before. The integrator
-now carries xload_cap, about 1 pF of NMOS gate from OUT to AVSS, and the ringing is gone. The
-integrator's gain over the new window, 1.22 to 2.08 V, is 81.44 dB at least after extraction (README, section 3, run T6) and 81.5
-dB at least on the schematic over 1.23 to 2.07 V (run I).
+node swinging 0.45 V (run D1). The electrode's capacitance had damped it before. The integrator now
+carries xload_cap, about 1 pF of NMOS gate from OUT to AVSS, and the ringing is gone. The
+integrator's gain over the new window, 1.22 to 2.08 V, is 81.44 dB at least after extraction
+(README, section 3, run T6) and 81.5 dB at least on the schematic over 1.23 to 2.07 V (run I).
 
 ## 10. Layout
 
