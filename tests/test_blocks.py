@@ -180,12 +180,17 @@ def test_references_switch_rows_keep_out_and_tops_clear_of_d_and_db(name, rail, 
                                      ("xsink_a_out OUT db sink_a_x AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5",
                                       "xsink_a_out OUT db sink_a_x AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=2")])
 def test_references_broken_chain_refused(tmp_path, old, new):
-    text = (CELLS / "references.spice").read_text()
+    assert_refused(tmp_path, "references", old, new)
+
+
+def assert_refused(tmp_path, cell, old, new):
+    """The cell's schematic with old replaced by new must be refused by its plan."""
+    text = (CELLS / f"{cell}.spice").read_text()
     assert old in text
-    path = tmp_path / "references.spice"
+    path = tmp_path / f"{cell}.spice"
     path.write_text(text.replace(old, new))
     with pytest.raises(lo.LayoutError):
-        BLOCKS["references"](path)
+        BLOCKS[cell](path)
 
 
 # ---------------------------------------------------------------- input buffer plan
@@ -242,12 +247,7 @@ def test_buffer_loads_join_their_cascodes_in_place():
                                      ("xlevel_cap    AVSS       vcas", "xlevel_cap    AVSS       pdiode_5"),
                                      ("xsink_6       IIN        IREF    sink_5     AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20\n", "")])
 def test_buffer_broken_chain_refused(tmp_path, old, new):
-    text = (CELLS / "input_buffer.spice").read_text()
-    assert old in text
-    path = tmp_path / "input_buffer.spice"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(lo.LayoutError):
-        BLOCKS["input_buffer"](path)
+    assert_refused(tmp_path, "input_buffer", old, new)
 
 
 def test_buffer_chains_of_unlike_size_or_odd_fold_refused(tmp_path):
