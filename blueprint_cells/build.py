@@ -1,7 +1,10 @@
-"""Draws every block's layout into build/gds/ (architecture, section 7; `make layout`).
+# ------------------------------------------------------------------------------------------------
+# build.py: every block's layout and netlist, written under build/
+# ------------------------------------------------------------------------------------------------
+"""Draws every block's layout into build/gds/ (`make layout`).
 
-Also writes, beside each GDS, the netlist drawn from the same description (build/netlists/), which the
-tests compare with the hand-written schematic in cells/.
+It also writes each block's netlist, drawn from the same description, to build/netlists/.
+tests/test_blocks.py compares that netlist with the block's hand-written schematic in cells/.
 """
 import argparse
 import sys

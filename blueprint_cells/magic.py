@@ -1,4 +1,7 @@
-"""Device geometry from the kit's Magic generators, cached per parameter set (architecture, section 6).
+# ------------------------------------------------------------------------------------------------
+# magic.py: device geometry from the kit's Magic generators
+# ------------------------------------------------------------------------------------------------
+"""Device geometry from the kit's Magic generators, cached per parameter set.
 
 Batch Magic draws one device with the kit's sky130::*_draw procedure and writes it to GDS under
 build/devices/; the file is read back with klayout.db. A missing Magic, a failed generation or a

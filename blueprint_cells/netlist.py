@@ -1,5 +1,10 @@
-"""SPICE netlists from the library's logical descriptions, and a reader for the project's subcircuits
-(architecture, section 6: the netlist is drawn from the description, not from the layout).
+# ------------------------------------------------------------------------------------------------
+# netlist.py: SPICE netlists written from descriptions, and read
+# ------------------------------------------------------------------------------------------------
+"""SPICE netlists from the library's logical descriptions, and a reader for the project's subcircuits.
+
+A netlist is written from the same units that the layout is drawn from, never read back from the
+layout, so that LVS compares the drawing with what was meant rather than with itself.
 """
 import re
 from collections import Counter

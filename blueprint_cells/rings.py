@@ -1,5 +1,10 @@
-"""Ring check (architecture, sections 6 and 8; `make check-rings`): on the built GDS, each protected
-group lies in the single hole of a closed tap ring of the right type; else "ring open" or "ring missing".
+# ------------------------------------------------------------------------------------------------
+# rings.py: tap rings of the protected groups, checked on GDS
+# ------------------------------------------------------------------------------------------------
+"""Checks that each protected group of the built GDS lies in a closed tap ring (`make check-rings`).
+
+A group passes when it lies in the single hole of a closed tap ring of the right type. Else the check
+says "ring open" or "ring missing".
 
 A group is found by its subcell's name (layout.stack draws each group in a cell BLOCK__GROUP); its
 devices are the diffusions of that subcell. Rings are read from the whole flattened layout, so a ring

@@ -1,7 +1,10 @@
-"""Layers and rules of the SKY130 kit that the generators use, in one place (architecture, section 6).
+# ------------------------------------------------------------------------------------------------
+# tech.py: SKY130 layers, rules and devices the generators use
+# ------------------------------------------------------------------------------------------------
+"""Layers and rules of the SKY130 kit that the generators use, in one place.
 
-GDS layer/datatype pairs are the kit's; rule values are in um and carry the rule name of the kit's
-periphery rules they follow (or the extra margin taken over it, said in the line).
+GDS layer and datatype pairs are the kit's. Rule values are in um, each with the name of the kit's
+periphery rule it follows, or with the extra margin taken over that rule said in its line.
 """
 
 # GDS (layer, datatype) of each drawn layer.

@@ -1,5 +1,8 @@
-* integrator_ota: PMOS-input folded cascode, single-ended (architecture, sections 2, 9 and 11).
-* Tail 350 nA, sinks 350 nA each: 700 nA at tt; the output carries up to 225 nA (|I_in| + I_ref).
+* ------------------------------------------------------------------------------------------------
+* integrator_ota.spice: PMOS-input folded cascode, single-ended
+* ------------------------------------------------------------------------------------------------
+* Tail 350 nA and sinks 350 nA each, 700 nA in all at tt. The output carries up to 225 nA
+* (|I_in| + I_ref).
 .subckt integrator_ota AVDD AVSS INP INN OUT VBP VCP VCN VBN
 * Tail: 7 PMOS units on VBP; the pair's n-well is tied to the tail node (no body effect at VREF).
 xtail tail VBP AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=7

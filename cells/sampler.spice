@@ -1,5 +1,10 @@
-* sampler: thick-oxide master-slave latch, samples IN at the rising edge of CLK; D low (D_0 = -1) while RST
-* is high (architecture, section 2; design review O1). Static CMOS: current only at its edges.
+* ------------------------------------------------------------------------------------------------
+* sampler.spice: thick-oxide master-slave latch, reset to D_0 = -1
+* ------------------------------------------------------------------------------------------------
+* Outside reset D changes only at a rising CLK edge, so the references it steers follow the clock.
+* Driven by the comparator directly, U free-runs as a triangle whose period has nothing to do with
+* the clock.
+* Static CMOS, so it draws current only at its edges.
 * RST must fall while CLK is low (the sequencer's order), else D takes the master's value at once.
 .subckt sampler AVDD AVSS IN CLK RST D
 xclk_p clk_b CLK AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1

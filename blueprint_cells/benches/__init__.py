@@ -1,2 +1,5 @@
-"""Post scripts of the channel's benches (architecture, section 7): each reads what its deck wrote in
-$SIGNOFF_DIR and prints its figures as "name = number"."""
+# ------------------------------------------------------------------------------------------------
+# benches/__init__.py: post scripts of the channel's benches
+# ------------------------------------------------------------------------------------------------
+"""Each post script reads what its deck wrote in $SIGNOFF_DIR and prints its figures as
+"name = number"."""

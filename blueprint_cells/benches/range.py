@@ -1,6 +1,10 @@
-"""The range bench's post script (architecture, sections 3 to 5; design review O4): fs_na, the largest
-input magnitude, the lower of the two signs, whose trial kept U inside VCM +/- V_sw over the judged
-periods, every smaller magnitude of that sign passing too.
+# ------------------------------------------------------------------------------------------------
+# range.py: the range bench's full-scale input current
+# ------------------------------------------------------------------------------------------------
+"""fs_na is the largest input magnitude whose trial kept U inside VCM +/- V_sw over the judged periods,
+with every smaller magnitude of that sign passing too, at the lower of the two signs. The window is
+the one the integrator bench judges the gain over, so the range never counts a swing where the gain
+went unchecked.
 
 The deck (benches/range.sp) writes into its run folder a manifest, range_trials.txt:
     vcm 1.5

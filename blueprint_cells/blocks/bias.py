@@ -1,8 +1,9 @@
-"""Layout plan of bias, the bias distributor (architecture, sections 2 and 9).
-
-Two groups: the NMOS branches (master diode, its copies, the cascode-gate diodes) in a p-tap ring on
-AVSS, and the PMOS branches in an n-tap ring on AVDD. Each size family is one row with its units
-spread along it. Sizes and nets come from the schematic.
+# ------------------------------------------------------------------------------------------------
+# bias.py: layout plan of the bias distributor
+# ------------------------------------------------------------------------------------------------
+"""The NMOS branches sit in p-tap rings on AVSS and the PMOS branches in n-tap rings on AVDD, at
+most two rows to a ring. Each size family is one row with its units spread along it. Sizes and nets
+come from the schematic.
 """
 from .common import kind_groups
 

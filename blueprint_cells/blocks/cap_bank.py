@@ -1,7 +1,9 @@
-"""Layout plan of cap_bank, the 3-bit MIM integrating capacitor (architecture, sections 2 and 4).
-
-The MIM units in one array with a dummy ring on AVSS (top plates joined, bottom plates per bit), then
-the select switches and inverters, one group per transistor kind. Sizes and nets come from the schematic.
+# ------------------------------------------------------------------------------------------------
+# cap_bank.py: layout plan of the 3-bit MIM integrating capacitor
+# ------------------------------------------------------------------------------------------------
+"""The MIM units lie in one array inside a ring of dummy units on AVSS, their top plates joined and
+their bottom plates wired per bit. The select switches and inverters follow, one group per
+transistor kind. Sizes and nets come from the schematic.
 """
 from .. import layout as lo
 from .common import kind_groups, mim_of

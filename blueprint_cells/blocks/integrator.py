@@ -1,8 +1,8 @@
-"""Layout plan of integrator: integrator_ota with cap_bank in feedback, the input switch, the steering
-switch of the compensation step and the reset (architecture, sections 2 and 5; design review L1).
-
-Its own switches and inverters, one group per transistor kind; the amplifier's and the bank's groups
-follow from their own plans, renamed under their instance names.
+# ------------------------------------------------------------------------------------------------
+# integrator.py: layout plan of the integrator and its switches
+# ------------------------------------------------------------------------------------------------
+"""The integrator's own switches and inverters form one group per transistor kind. The amplifier's
+and the bank's groups follow from their own plans, renamed under their instance names.
 """
 from .common import kind_groups
 

@@ -1,9 +1,10 @@
-"""Layout plan of integrator_ota, the folded-cascode integrator amplifier (architecture, sections 2, 9).
-
-Three groups, bottom to top: the NMOS sinks under their cascodes (p-tap ring, AVSS); the PMOS input
-pair, common-centroid, in its own n-well tied to the tail (n-tap ring; the group the ring check
-protects); the PMOS tail and the low-voltage cascode mirror load (n-tap ring, AVDD). Sizes and nets
-come from the schematic.
+# ------------------------------------------------------------------------------------------------
+# integrator_ota.py: layout plan of the folded-cascode amplifier
+# ------------------------------------------------------------------------------------------------
+"""Three groups, bottom to top. The NMOS sinks sit under their cascodes in a p-tap ring on AVSS. The
+PMOS input pair is common-centroid in its own n-well tied to the tail, in an n-tap ring, and the
+ring check protects this group. The PMOS tail and the low-voltage cascode mirror load share an n-tap
+ring on AVDD. Sizes and nets come from the schematic.
 """
 from .. import layout as lo
 from .common import mirror_of, pair_of, row_of
