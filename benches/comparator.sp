@@ -7,8 +7,11 @@
 * The threshold nodes float between refreshes, and the default gmin would discharge them. chgtol 1e-15: a
 * threshold node keeps its charge on a MIM capacitor, and with the default the slow threshold at ff_3v6_125
 * on the schematic read 2 mV low (82.7 against 84.8 mV). trtol=1: with the default step control the
-* set-reset latch flipped in one Newton step (seen at tt on the schematic).
-.options reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15 chgtol=1e-15 trtol=1
+* set-reset latch flipped in one Newton step (seen at tt on the schematic). Gear at reltol 5e-4 gave every
+* threshold within 0.04 mV of trapezoidal at 1e-4, at tt after extraction and at fs_3v6_125 on the schematic,
+* for four fifths of the time points. Trapezoidal at 5e-4 rang on D for one step as OUT fell at fs_3v6_125,
+* which read as a sampler that did not hold.
+.options method=gear reltol=5e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15 chgtol=1e-15 trtol=1
 
 * ---------------------------------------------------------------- stimulus
 * Loop slopes at the steepest corner: highest I_ref into the bank's low-corner C.
@@ -44,6 +47,11 @@
 .param ts1   = {t_set + a0/slope0}
 .param ts2   = {ts1 + 2*a0/slope0}
 .param ts3   = {ts2 + 2*a0/slope0}
+
+* Each run ends after a fixed count of time points, whatever the comparator does. A comparator that
+* oscillates spends them early, and a window it did not reach reads as no threshold.
+.param steps_loop = 12000
+.param steps_slow = 6000
 
 * ---------------------------------------------------------------- search
 * Four samplers decide each judged ramp, clocked at OUT's own crossing plus (k - 1 - n_lo) steps of
@@ -81,6 +89,9 @@
 .csparam dt2_c   = {dt2}
 .csparam nlo_c   = {n_lo}
 .csparam dline_c = {d_line}
+.csparam ap_c    = {a_p}
+.csparam nloop_c = {steps_loop}
+.csparam nslow_c = {steps_slow}
 
 * ---------------------------------------------------------------- circuit
 * One supply each for the bias, the comparator, the measured sampler and the rest, so that the
@@ -166,21 +177,26 @@ ack4  [k4] [clk4] clock
 .model step4_s1 d_buffer(rise_delay={4*dt1} fall_delay={4*dt1})
 .model step4_s2 d_buffer(rise_delay={4*dt2} fall_delay={4*dt2})
 
-* The bank on the late copy. Sampler 4, always after the crossing, has a supply of its own.
-xbank1 avdd_bank 0 out_late clk1 rst d1 sampler
-xbank2 avdd_bank 0 out_late clk2 rst d2 sampler
-xbank3 avdd_bank 0 out_late clk3 rst d3 sampler
+* The bank on the late copy. Samplers 1 to 3 are event-domain flip-flops: as sampler cells they doubled
+* the cost of run 1 and gave the same thresholds to 1 uV at tt after extraction. Sampler 4 is the cell,
+* always after the crossing, on a supply of its own.
+abank1 late_d k1 null null q1 nq1 flip_flop
+abank2 late_d k2 null null q2 nq2 flip_flop
+abank3 late_d k3 null null q3 nq3 flip_flop
+adraw  [q1 q2 q3] [d1 d2 d3] clock
+.model flip_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
 xbank4 avdd_smp  0 out_late clk4 rst d4 sampler
 
 .control
 set num_threads=1
-let vmid = vdd_c/2
 
 * ---------------------------------------------------------------- run 1: ramps at the loop's slopes
-* Step limit by count: 200 ns. With 1 us the latch flipped inside one long step on a s1 fall at tt after
+* Time step at most 200 ns. With 1 us the latch flipped inside one long step on a s1 fall at tt after
 * extraction, 15 mV before its time.
 let tend = tq6_c + tclk_c
+stop after $&nloop_c
 tran 10n $&tend 0 200n
+delete all
 
 echo vcm $&vcm_c > comparator_cases.txt
 echo vdd $&vdd_c >> comparator_cases.txt
@@ -193,6 +209,7 @@ wrdata cmp_loop_out.txt v(out)
 wrdata cmp_loop_d0.txt v(d0)
 wrdata cmp_loop_clk0.txt v(clk0)
 echo run loop cmp_loop_vin.txt cmp_loop_out.txt cmp_loop_d0.txt cmp_loop_clk0.txt >> comparator_cases.txt
+echo steps loop $&nloop_c >> comparator_cases.txt
 foreach k 1 2 3 4
   wrdata cmp_loop_d{$k}.txt v(d{$k})
   wrdata cmp_loop_clk{$k}.txt v(clk{$k})
@@ -201,50 +218,33 @@ end
 echo step s1 $&dt1_c >> comparator_cases.txt
 echo step s2 $&dt2_c >> comparator_cases.txt
 
-* Windows 50 ns inside each ramp.
+* Windows 50 ns inside each ramp, each with U at its end.
 let w0 = tq1_c + 50n
 let w1 = tq2_c - 50n
-echo window loop s1 rise $&w0 $&w1 >> comparator_cases.txt
+let u1 = ap_c - 50n*s1_c
+echo window loop s1 rise $&w0 $&w1 $&u1 >> comparator_cases.txt
 let w0 = tq2_c + 50n
 let w1 = tq3_c - 50n
-echo window loop s1 fall $&w0 $&w1 >> comparator_cases.txt
+echo window loop s1 fall $&w0 $&w1 $&u1 >> comparator_cases.txt
 let w0 = tq4_c + 50n
 let w1 = tq5_c - 50n
-echo window loop s2 fall $&w0 $&w1 >> comparator_cases.txt
+let u1 = ap_c - 50n*s2_c
+echo window loop s2 fall $&w0 $&w1 $&u1 >> comparator_cases.txt
 let w0 = tq5_c + 50n
 let w1 = tq6_c - 50n
-echo window loop s2 rise $&w0 $&w1 >> comparator_cases.txt
+echo window loop s2 rise $&w0 $&w1 $&u1 >> comparator_cases.txt
 
-* Comparator current: the mean over the block, six decisions in 100 us.
-meas tran i_cmp avg i(vdd_cmp) from=$&tb1_c to=$&tq6_c
-
-* Sampler 4 at the loop's clock: the mean over one period holding each of its four pulses, the edge
-* d_line plus (3 - n_lo) steps after OUT's crossing.
-meas tran x1 when v(out)=$&vmid cross=1 from=$&tq1_c to=$&tq2_c
-meas tran x2 when v(out)=$&vmid cross=1 from=$&tq2_c to=$&tq3_c
-meas tran x3 when v(out)=$&vmid cross=1 from=$&tq4_c to=$&tq5_c
-meas tran x4 when v(out)=$&vmid cross=1 from=$&tq5_c to=$&tq6_c
-let edge = vector(4)
-let edge[0] = x1 + dline_c + (3 - nlo_c)*dt1_c
-let edge[1] = x2 + dline_c + (3 - nlo_c)*dt1_c
-let edge[2] = x3 + dline_c + (3 - nlo_c)*dt2_c
-let edge[3] = x4 + dline_c + (3 - nlo_c)*dt2_c
-let i = 0
-let ismp = 0
-while i < 4
-  let p0 = edge[i] - tclk_c/4
-  let p1 = edge[i] + 3*tclk_c/4
-  meas tran i_smp avg i(vdd_smp) from=$&p0 to=$&p1
-  let ismp = ismp - i_smp/4
-  let i = i + 1
-end
-let i_cmp_na = -i_cmp*1e9
-let i_smp_na = ismp*1e9
-echo current comparator $&i_cmp_na >> comparator_cases.txt
-echo current sampler $&i_smp_na >> comparator_cases.txt
+* Supply currents as waveforms. The post script takes the comparator's mean over the ramps, and the
+* sampler's over one period about each rising edge of its clock.
+wrdata cmp_loop_icmp.txt i(vdd_cmp)
+wrdata cmp_loop_ismp.txt i(vdd_smp)
+let t0 = tb1_c
+let t1 = tq6_c
+echo current comparator loop cmp_loop_icmp.txt $&t0 $&t1 >> comparator_cases.txt
+echo current sampler loop cmp_loop_ismp.txt cmp_loop_clk4.txt >> comparator_cases.txt
 
 * ---------------------------------------------------------------- run 2: slow triangle
-* Step limit by count: 1 us, 2 mV of VIN. XSPICE keeps its event state from one run to the next, so the
+* Time step at most 1 us, 2 mV of VIN. XSPICE keeps its event state from one run to the next, so the
 * circuit is reset first. The samplers are not clocked: their gates stay shut.
 reset
 let vh = vdd_c - vedge_c - vcm_c
@@ -255,20 +255,24 @@ alter @vstat[pwl] = [ 0 $&vl 2u $&vh 4u $&vl 6u 0 $&tset_c 0 $&ts1_c $&a0 $&ts2_
 alter @ven1[pwl] = [ 0 0 1 0 ]
 alter @ven2[pwl] = [ 0 0 1 0 ]
 let tend = ts3_c + 2u
+stop after $&nslow_c
 tran 10n $&tend 0 1u
+delete all
 wrdata cmp_slow_vin.txt v(vin)
 wrdata cmp_slow_out.txt v(out)
 wrdata cmp_slow_d0.txt v(d0)
 wrdata cmp_slow_clk0.txt v(clk0)
 echo run slow cmp_slow_vin.txt cmp_slow_out.txt cmp_slow_d0.txt cmp_slow_clk0.txt >> comparator_cases.txt
+echo steps slow $&nslow_c >> comparator_cases.txt
 let w0 = tset_c + 50n
 let w1 = ts1_c - 50n
-echo window slow s0 rise $&w0 $&w1 >> comparator_cases.txt
+let u1 = a0_c - 50n*s0_c
+echo window slow s0 rise $&w0 $&w1 $&u1 >> comparator_cases.txt
 let w0 = ts1_c + 50n
 let w1 = ts2_c - 50n
-echo window slow s0 fall $&w0 $&w1 >> comparator_cases.txt
+echo window slow s0 fall $&w0 $&w1 $&u1 >> comparator_cases.txt
 let w0 = ts2_c + 50n
 let w1 = ts3_c - 50n
-echo window slow s0 rise $&w0 $&w1 >> comparator_cases.txt
+echo window slow s0 rise $&w0 $&w1 $&u1 >> comparator_cases.txt
 .endc
 .end

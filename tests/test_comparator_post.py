@@ -16,6 +16,7 @@ SLOPES = {"s0": 1e3, "s1": 66.4e3, "s2": 119.5e3}
 A = 0.25
 EDGE = 1e-9
 I_CMP, I_SMP = 310.5, 41.25
+STEPS = 100000
 
 
 def comparator_out(corners, dp, dn, td_r, td_f):
@@ -74,10 +75,23 @@ def slow_run(folder, dp, dn, td_r, td_f):
     t1, t2, t3 = 2 * A / s0, 4 * A / s0, 6 * A / s0
     corners = [(0.0, VCM - A), (t1, VCM + A), (t2, VCM - A), (t3, VCM + A), (t3 + T, VCM + A)]
     lines.append(write_run(folder, "static", corners, t3 + T, dp, dn, td_r, td_f, clock=False))
+    lines.append(f"steps static {STEPS}")
+    u_end = A - 50e-9 * s0
     for t0, t1_ in ((0, t1), (t2, t3)):
-        lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e}")
-    lines.append(f"window static s0 fall {t1 + 50e-9:.9e} {t2 - 50e-9:.9e}")
+        lines.append(f"window static s0 rise {t0 + 50e-9:.9e} {t1_ - 50e-9:.9e} {u_end:.6f}")
+    lines.append(f"window static s0 fall {t1 + 50e-9:.9e} {t2 - 50e-9:.9e} {u_end:.6f}")
     return lines
+
+
+def write_currents(folder, run, t_end, clk_file, ringing=0.0):
+    """Constant supply currents I_CMP and I_SMP on run's time base, as the sources' currents (negative), each
+    point moved by +/-ringing in turn; the manifest's current lines."""
+    times = [float(line.split()[0]) for line in (folder / f"cmp_{run}_vin.txt").read_text().splitlines()]
+    for name, current in (("icmp", I_CMP), ("ismp", I_SMP)):
+        (folder / f"cmp_{run}_{name}.txt").write_text("".join(
+            f" {t:.12e}  {-current * 1e-9 + (ringing if k % 2 else -ringing):.12e} \n" for k, t in enumerate(times)))
+    return [f"current comparator {run} cmp_{run}_icmp.txt {T:.6e} {t_end - T:.6e}",
+            f"current sampler {run} cmp_{run}_ismp.txt {clk_file}"]
 
 
 def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=None, n=10, step_mv=1.5, n_lo=4):
@@ -102,15 +116,16 @@ def make_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, drop=(), d_stray=Non
         corners.append((t_end, VCM - A))
         lines.append(write_run(folder, name, corners, t_end, dp, dn, td_r, td_f,
                                d_stray=d_stray if name == "s1" else None))
+        lines.append(f"steps {name} {STEPS}")
         lines.append(f"step {name} {dt:.6e}")
-        lines += windows
-    lines += [f"current comparator {I_CMP}", f"current sampler {I_SMP}"]
+        lines += [f"{w} {A - 50e-9 * s:.6f}" for w in windows]
+    lines += write_currents(folder, "s2", t_end, "cmp_s2_clk.txt")
     lines = [line for line in lines if line.split()[0] not in drop]
     (folder / post.MANIFEST).write_text("\n".join(lines) + "\n")
 
 
 def make_bank_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, n_bank=4, n_lo=1, step_mv=1.5, stray=None,
-                     delay=0.0):
+                     delay=0.0, ringing=0.0):
     """A run folder as the deck writes it with a sampler bank: the slow triangle, then one run holding a rise
     and a fall per loop slope, sampler k clocking once per ramp at OUT's crossing plus (k - n_lo) steps;
     samplers after the first read OUT delay later, and clock delay later too; stray = (k, t) flips sampler
@@ -150,15 +165,28 @@ def make_bank_folder(folder, dp=0.1, dn=0.1, td_r=0.0, td_f=0.0, n_bank=4, n_lo=
         (folder / f"cmp_search_{signal}.txt").write_text("".join(f" {t:.12e}  {pwl_at(points, t):.12e} \n"
                                                                  for t in times))
     lines.append("run search " + " ".join(f"cmp_search_{s}.txt" for s in ("vin", "out", "d0", "clk0")))
+    lines.append(f"steps search {STEPS}")
     lines += [f"sampler search cmp_search_d{k}.txt cmp_search_clk{k}.txt" + (f" {delay:g}" if delay else "")
               for k in range(1, n_bank)]
-    lines += [f"window search {name} {sense} {ta + 50e-9:.9e} {tb - 50e-9:.9e}" for name, sense, ta, tb in ramps]
-    lines += [f"current comparator {I_CMP}", f"current sampler {I_SMP}"]
+    lines += [f"window search {name} {sense} {ta + 50e-9:.9e} {tb - 50e-9:.9e} {A - 50e-9 * SLOPES[name]:.6f}"
+              for name, sense, ta, tb in ramps]
+    lines += write_currents(folder, "search", t_end, f"cmp_search_clk{n_bank - 1}.txt", ringing)
     (folder / post.MANIFEST).write_text("\n".join(lines) + "\n")
 
 
 def figures(folder):
     return post.evaluate(folder)[1]
+
+
+def assert_missed(folder, cases, says):
+    """Each case in cases reads as U at its windows' end, above the miss floor, with the reason printed."""
+    lines, got = post.evaluate(folder)
+    for case in cases:
+        slope = SLOPES["s0" if case[0] == "static" else case[0]]
+        assert got[case] == pytest.approx((A - 50e-9 * slope) * 1e3, abs=1e-3)
+        assert got[case] > post.MISS_FLOOR * 1e3
+    assert any("no threshold" in line and says in line for line in lines), lines
+    return lines
 
 
 def test_equal_thresholds(tmp_path):
@@ -231,17 +259,19 @@ def test_undecided_search_fails(pairs, says):
         post.loop_threshold(pairs)
 
 
-def test_search_not_reaching_the_threshold_fails(tmp_path):
+def test_search_not_reaching_the_threshold_reads_as_a_miss(tmp_path):
     # Every candidate edge comes after the crossing: the largest miss below is an edge a period earlier.
     make_folder(tmp_path, n_lo=-2)
-    with pytest.raises(post.ComparatorError, match="over the resolution"):
-        figures(tmp_path)
+    assert_missed(tmp_path, [(name, sense) for name in ("s1", "s2") for sense in ("rise", "fall")],
+                  "over the resolution")
 
 
-def test_ramp_without_crossing_fails(tmp_path):
+def test_comparator_that_never_switches_reads_as_a_miss(tmp_path):
     make_folder(tmp_path, dp=0.3)
-    with pytest.raises(post.ComparatorError, match="never crosses"):
-        figures(tmp_path)
+    lines = assert_missed(tmp_path, [("static", "rise"), ("static", "fall"), ("s1", "rise"), ("s2", "fall")],
+                          "never crosses")
+    assert not any(line.startswith("t_cmp_") for line in lines)
+    assert "static lag: no delay measured" in lines
 
 
 def test_missing_waveform_fails(tmp_path):
@@ -285,11 +315,10 @@ def test_missing_manifest_fails(tmp_path):
         figures(tmp_path)
 
 
-def test_sampler_that_did_not_hold_fails(tmp_path):
+def test_sampler_that_did_not_hold_reads_as_a_miss(tmp_path):
     # D flips 1 us after an edge, with no edge near.
     make_folder(tmp_path, d_stray=T / 2 + 9 * T + 1e-6)
-    with pytest.raises(post.ComparatorError, match="did not hold"):
-        figures(tmp_path)
+    assert_missed(tmp_path, [("s1", "rise")], "did not hold")
 
 
 def run_cli(folder):
@@ -324,18 +353,17 @@ def test_bank_finds_each_threshold(tmp_path, dp, dn):
         assert dn * 1e3 + s * 500e-9 - 0.01 <= got[(name, "fall")] <= dn * 1e3 + s * 500e-9 + post.RESOLUTION_MV
 
 
-def test_bank_placed_past_the_crossing_fails(tmp_path):
+def test_bank_placed_past_the_crossing_reads_as_a_miss(tmp_path):
     # Every sampler clocks after OUT's crossing: none misses, so nothing brackets the threshold.
     make_bank_folder(tmp_path, n_lo=-1)
-    with pytest.raises(post.ComparatorError, match="every edge caught"):
-        figures(tmp_path)
+    assert_missed(tmp_path, [(name, sense) for name in ("s1", "s2") for sense in ("rise", "fall")],
+                  "every edge caught")
 
 
 @pytest.mark.parametrize("k", [0, 2])
-def test_bank_sampler_that_did_not_hold_fails(tmp_path, k):
+def test_bank_sampler_that_did_not_hold_reads_as_a_miss(tmp_path, k):
     make_bank_folder(tmp_path, stray=(k, 3 * T))
-    with pytest.raises(post.ComparatorError, match=f"D{k if k else ''} crosses mid-supply"):
-        figures(tmp_path)
+    assert_missed(tmp_path, [("s1", "rise")], f"D{k if k else ''} crosses mid-supply")
 
 
 def test_sampler_line_naming_no_run_fails(tmp_path):
@@ -357,7 +385,9 @@ def test_currents_summed(tmp_path):
     (lambda text: text.replace("current sampler", "# sampler"), "unparsed line"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("current comparator")),
      "no current comparator line"),
-    (lambda text: text.replace(f"current sampler {I_SMP}", "current sampler 4x"), "not a number"),
+    (lambda text: text.replace("cmp_search_icmp.txt 4.0", "cmp_search_icmp.txt 4x"), "not a number"),
+    (lambda text: text.replace("current sampler search", "current sampler elsewhere"), "names run 'elsewhere'"),
+    (lambda text: text.replace("cmp_search_ismp.txt", "cmp_search_gone.txt"), "waveform missing"),
 ])
 def test_missing_or_garbled_current_fails(tmp_path, edit, says):
     make_bank_folder(tmp_path)
@@ -365,6 +395,102 @@ def test_missing_or_garbled_current_fails(tmp_path, edit, says):
     path.write_text(edit(path.read_text()))
     with pytest.raises(post.ComparatorError, match=says):
         figures(tmp_path)
+
+
+def test_garbled_current_waveform_fails(tmp_path):
+    make_bank_folder(tmp_path)
+    path = tmp_path / "cmp_search_icmp.txt"
+    rows = path.read_text().splitlines()
+    rows[5] = rows[5] + "x"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(post.ComparatorError, match="cmp_search_icmp.txt:6"):
+        figures(tmp_path)
+
+
+def test_ringing_supply_current_averages_to_its_charge(tmp_path):
+    # 17 uA of step-to-step ringing over 41.25 nA, as the sampler's supply shows after extraction.
+    make_bank_folder(tmp_path, ringing=17e-6)
+    lines, _ = post.evaluate(tmp_path)
+    i_smp = float(next(line for line in lines if line.startswith("i_sampler_na = ")).split()[-1])
+    assert i_smp == pytest.approx(I_SMP, abs=0.5)
+
+
+@pytest.mark.parametrize("t0,t1,want", [(0.0, 4.0, 2.0), (1.0, 3.0, 2.0), (0.5, 1.5, 1.0), (3.0, 4.0, 3.5)])
+def test_mean_current_by_hand(t0, t1, want):
+    # A source current of -t on 0 to 4 s: its mean over [t0, t1] is (t0 + t1) / 2. Inside a step the charge is
+    # taken as linear, so an end off the points is exact only where the step is centred on it.
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert post.mean_current(times, [-t for t in times], t0, t1) == pytest.approx(want)
+
+
+def test_mean_current_outside_its_waveform_fails():
+    with pytest.raises(post.ComparatorError, match="outside its waveform"):
+        post.mean_current([0.0, 1.0], [0.0, 0.0], 0.5, 1.5)
+
+
+# ---------------------------------------------------------------- runs stopped at their count
+def cut_run(folder, run, t_cut, steps):
+    """Every waveform of run kept up to t_cut, and its steps line set to steps."""
+    kept = None
+    for path in folder.glob(f"cmp_{run}_*.txt"):
+        rows = [row for row in path.read_text().splitlines() if float(row.split()[0]) <= t_cut]
+        kept = len(rows)
+        path.write_text("\n".join(rows) + "\n")
+    manifest = folder / post.MANIFEST
+    manifest.write_text(manifest.read_text().replace(f"steps {run} {STEPS}", f"steps {run} {steps or kept}"))
+    return kept
+
+
+def test_run_stopped_at_its_count_reads_as_a_miss(tmp_path):
+    make_bank_folder(tmp_path)
+    windows = [line.split() for line in (tmp_path / post.MANIFEST).read_text().splitlines()
+               if line.startswith("window search s2 rise")]
+    cut_run(tmp_path, "search", float(windows[0][4]) + 1e-6, None)
+    lines = assert_missed(tmp_path, [("s2", "rise"), ("s2", "fall")], "stopped at its count")
+    _, got = post.evaluate(tmp_path)
+    assert got[("s1", "rise")] == pytest.approx(100, abs=post.RESOLUTION_MV)
+    assert "comparator current: not measured, its run stopped at its count" in lines
+    assert not any(line.startswith("i_comparator_na") for line in lines)
+
+
+def test_run_written_short_of_its_count_fails(tmp_path):
+    make_bank_folder(tmp_path)
+    windows = [line.split() for line in (tmp_path / post.MANIFEST).read_text().splitlines()
+               if line.startswith("window search s2 rise")]
+    kept = cut_run(tmp_path, "search", float(windows[0][4]) + 1e-6, None)
+    manifest = tmp_path / post.MANIFEST
+    manifest.write_text(manifest.read_text().replace(f"steps search {kept}", f"steps search {kept + 1}"))
+    with pytest.raises(post.ComparatorError, match="before"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("edit,says", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("steps search")),
+     "no steps line for run 'search'"),
+    (lambda text: text.replace("steps search", "steps elsewhere"), "names run 'elsewhere'"),
+    (lambda text: text.replace(f"steps search {STEPS}", "steps search 12.5"), "a count of 12.5"),
+])
+def test_missing_or_garbled_steps_line_fails(tmp_path, edit, says):
+    make_bank_folder(tmp_path)
+    path = tmp_path / post.MANIFEST
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(post.ComparatorError, match=says):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("u_end,fails", [(post.MISS_FLOOR - 1e-4, True), (post.MISS_FLOOR + 1e-4, False)])
+def test_window_end_just_past_the_miss_floor(tmp_path, u_end, fails):
+    make_bank_folder(tmp_path)
+    path = tmp_path / post.MANIFEST
+    rows = path.read_text().splitlines()
+    k = next(i for i, row in enumerate(rows) if row.startswith("window search s1 rise"))
+    rows[k] = " ".join(rows[k].split()[:6] + [f"{u_end:.6f}"])
+    path.write_text("\n".join(rows) + "\n")
+    if fails:
+        with pytest.raises(post.ComparatorError, match="under 150 mV"):
+            figures(tmp_path)
+    else:
+        assert figures(tmp_path)[("s1", "rise")] == pytest.approx(100, abs=post.RESOLUTION_MV)
 
 
 @pytest.mark.parametrize("delay", [150e-9, 2e-6])
@@ -377,13 +503,12 @@ def test_bank_on_a_late_copy_reads_u_that_much_earlier(tmp_path, delay):
         assert 105 + s * 500e-9 - 0.01 <= got[(name, "fall")] <= 105 + s * 500e-9 + post.RESOLUTION_MV
 
 
-def test_bank_delay_left_out_of_the_manifest_fails(tmp_path):
+def test_bank_delay_left_out_of_the_manifest_reads_as_a_miss(tmp_path):
     # The late copy's delay not given: every edge reads U too late, and the bracket is lost.
     make_bank_folder(tmp_path, delay=2e-6)
     path = tmp_path / post.MANIFEST
     path.write_text(path.read_text().replace(" 2e-06", ""))
-    with pytest.raises(post.ComparatorError, match="undecided"):
-        figures(tmp_path)
+    assert_missed(tmp_path, [("s1", "rise")], "undecided")
 
 
 @pytest.mark.parametrize("word,says", [("-2e-07", "negative"), ("2e-07x", "not a number")])
