@@ -10,7 +10,7 @@
 * detector re-armed with zu still high fired at once (seen after extraction at start-up).
 xup_in        xu   VIN   tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xup_ref       yu   th    tu  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
-xup_tail      tu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
+xup_tail      tu   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=4  m=2
 xup_load      yu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xup_mirror    xu   yu    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xup_clamp     tu   vcl   xu  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
@@ -22,7 +22,7 @@ xup_clear     zu   d     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 * ---------------------------------------------------------------- lower detector, tl against VIN
 xdn_in        xd   tl    td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
 xdn_ref       yd   VIN   td  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   m=2
-xdn_tail      td   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   m=2
+xdn_tail      td   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=4  m=2
 xdn_load      yd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xdn_mirror    xd   yd    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 xdn_clamp     td   vcl   xd  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
@@ -135,12 +135,12 @@ xkickjd_p     jd   hj    VCM  VCM  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xkickjd_n     jd   hj    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold capacitors
-* delta is VCM x kick / total on each threshold node. The kick is 1 of 16 units, and one 2 um unit
+* delta is VCM x kick / total on each threshold node. The kick is 1 of 17 units, and one 2 um unit
 * gives the 10 mV setting.
-xcap_up_hold  th   VCM   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
+xcap_up_hold  th   VCM   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=16
 xcap_up_kick  th   ku    sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 xcap_up_ten   th   ju    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-xcap_dn_hold  tl   VCM   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=15
+xcap_dn_hold  tl   VCM   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=16
 xcap_dn_kick  tl   kd    sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 xcap_dn_ten   tl   jd    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
 .ends comparator

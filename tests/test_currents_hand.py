@@ -14,14 +14,15 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MASTER_NA = 50.0
 UNIT_W_OVER_L = 2 / 4
 
-# Hand sum of the bias cell: the master, then each mirror that feeds a diode, in master units.
+# Hand sum of the bias cell: the master, then each chain that feeds a diode, in master units. A chain of
+# k segments of the unit carries a k-th of it.
 BIAS_BRANCHES = {
-    "xmaster": 1,
-    "xbp_n":   1,
-    "xcn_p":   2,
-    "xcp_n":   1,
-    "xbnc_p":  1,
-    "xbpc_n":  1,
+    "xmaster":   1,
+    "xbp_feed":  1 / 2,
+    "xcn_feed":  1 / 2,
+    "xcp_feed":  1 / 4,
+    "xbnc_feed": 1 / 4,
+    "xbpc_feed": 1 / 4,
 }
 # Hand sum of the OTA: its supply current is the two sinks' (tail and loads feed them).
 OTA_BRANCHES = {
@@ -31,17 +32,22 @@ OTA_BRANCHES = {
 
 # Bound of the comparison. A factor of 2 either way lies far outside it.
 TOLERANCE = 0.10
+# The bias cell's bound: its smallest branch, a quarter unit, counted twice lies outside it.
+BIAS_TOLERANCE = 0.04
 
 
 def units(cell, devices):
-    """{device: W m / L in master units}, read from the cell's schematic."""
+    """{device or chain: W m / L in master units}, read from the cell's schematic. A chain x{name}_1 .. _k
+    counts as one device of k times the segment's length."""
     text = (ROOT / "cells" / f"{cell}.spice").read_text()
     found = {}
     for name in devices:
-        line = re.search(rf"^{name}\s.*$", text, re.M)
-        assert line, f"{name} is not in cells/{cell}.spice"
-        size = dict(re.findall(r"(\w+)=(\S+)", line[0]))
-        found[name] = float(size["w"]) * float(size["m"]) / float(size["l"]) / UNIT_W_OVER_L
+        lines = re.findall(rf"^{name}(?:_\d+)?\s.*$", text, re.M)
+        assert lines, f"{name} is not in cells/{cell}.spice"
+        sizes = [dict(re.findall(r"(\w+)=(\S+)", line)) for line in lines]
+        assert all(size == sizes[0] for size in sizes), f"{name}: segments of more than one size"
+        size = sizes[0]
+        found[name] = float(size["w"]) * float(size.get("m", 1)) / (float(size["l"]) * len(lines)) / UNIT_W_OVER_L
     return found
 
 
@@ -82,7 +88,12 @@ def test_hand_sums_follow_the_schematics():
 
 def test_bias_current_matches_hand_sum(currents):
     hand = MASTER_NA * sum(BIAS_BRANCHES.values())
-    assert currents["i_bias_na"] == pytest.approx(hand, rel=TOLERANCE)
+    assert currents["i_bias_na"] == pytest.approx(hand, rel=BIAS_TOLERANCE)
+
+
+def test_bias_comparison_would_see_a_branch_counted_twice(currents):
+    hand = MASTER_NA * (sum(BIAS_BRANCHES.values()) + min(BIAS_BRANCHES.values()))
+    assert currents["i_bias_na"] != pytest.approx(hand, rel=BIAS_TOLERANCE)
 
 
 def test_ota_current_matches_hand_sum(currents):
