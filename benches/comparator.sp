@@ -48,10 +48,15 @@
 .param ts2   = {ts1 + 2*a0/slope0}
 .param ts3   = {ts2 + 2*a0/slope0}
 
-* Each run ends after a fixed count of time points, whatever the comparator does. A comparator that
-* oscillates spends them early, and a window it did not reach reads as no threshold.
-.param steps_loop = 12000
-.param steps_slow = 6000
+* Each run goes on in blocks of a fixed count of time points and stops at the end of a block that
+* leaves it short of its schedule, whatever the comparator does: 20 us after the first 3000 points and
+* 20 us more after each further 2000. The good runs of the 17 corners and 40 samples took 1600 to 6800
+* points and kept 2.3 times ahead of the schedule. A comparator that oscillates at VCM took 6000 points
+* to reach 6.8 us, stops after the first block, and a window it did not reach reads as no threshold.
+.param steps_first = 3000
+.param time_first  = 20u
+.param steps_block = 2000
+.param time_block  = 20u
 
 * ---------------------------------------------------------------- search
 * Four samplers decide each judged ramp, clocked at OUT's own crossing plus (k - 1 - n_lo) steps of
@@ -90,8 +95,10 @@
 .csparam nlo_c   = {n_lo}
 .csparam dline_c = {d_line}
 .csparam ap_c    = {a_p}
-.csparam nloop_c = {steps_loop}
-.csparam nslow_c = {steps_slow}
+.csparam nfirst_c = {steps_first}
+.csparam tfirst_c = {time_first}
+.csparam nblock_c = {steps_block}
+.csparam tblock_c = {time_block}
 
 * ---------------------------------------------------------------- circuit
 * One supply each for the bias, the comparator, the measured sampler and the rest, so that the
@@ -194,8 +201,19 @@ set num_threads=1
 * Time step at most 200 ns. With 1 us the latch flipped inside one long step on a s1 fall at tt after
 * extraction, 15 mV before its time.
 let tend = tq6_c + tclk_c
-stop after $&nloop_c
+let k = 0
+let n_stop = nfirst_c
+stop after $&n_stop
 tran 10n $&tend 0 200n
+let t_last = time[length(time) - 1]
+while t_last < tend and t_last >= tfirst_c + k*tblock_c
+  let k = k + 1
+  let n_stop = nfirst_c + k*nblock_c
+  delete all
+  stop after $&n_stop
+  resume
+  let t_last = time[length(time) - 1]
+end
 delete all
 
 echo vcm $&vcm_c > comparator_cases.txt
@@ -209,7 +227,7 @@ wrdata cmp_loop_out.txt v(out)
 wrdata cmp_loop_d0.txt v(d0)
 wrdata cmp_loop_clk0.txt v(clk0)
 echo run loop cmp_loop_vin.txt cmp_loop_out.txt cmp_loop_d0.txt cmp_loop_clk0.txt >> comparator_cases.txt
-echo steps loop $&nloop_c >> comparator_cases.txt
+echo steps loop $&n_stop >> comparator_cases.txt
 foreach k 1 2 3 4
   wrdata cmp_loop_d{$k}.txt v(d{$k})
   wrdata cmp_loop_clk{$k}.txt v(clk{$k})
@@ -255,15 +273,26 @@ alter @vstat[pwl] = [ 0 $&vl 2u $&vh 4u $&vl 6u 0 $&tset_c 0 $&ts1_c $&a0 $&ts2_
 alter @ven1[pwl] = [ 0 0 1 0 ]
 alter @ven2[pwl] = [ 0 0 1 0 ]
 let tend = ts3_c + 2u
-stop after $&nslow_c
+let k = 0
+let n_stop = nfirst_c
+stop after $&n_stop
 tran 10n $&tend 0 1u
+let t_last = time[length(time) - 1]
+while t_last < tend and t_last >= tfirst_c + k*tblock_c
+  let k = k + 1
+  let n_stop = nfirst_c + k*nblock_c
+  delete all
+  stop after $&n_stop
+  resume
+  let t_last = time[length(time) - 1]
+end
 delete all
 wrdata cmp_slow_vin.txt v(vin)
 wrdata cmp_slow_out.txt v(out)
 wrdata cmp_slow_d0.txt v(d0)
 wrdata cmp_slow_clk0.txt v(clk0)
 echo run slow cmp_slow_vin.txt cmp_slow_out.txt cmp_slow_d0.txt cmp_slow_clk0.txt >> comparator_cases.txt
-echo steps slow $&nslow_c >> comparator_cases.txt
+echo steps slow $&n_stop >> comparator_cases.txt
 let w0 = tset_c + 50n
 let w1 = ts1_c - 50n
 let u1 = a0_c - 50n*s0_c

@@ -7,7 +7,7 @@
     t_clk 4e-06
     slope s0 1000                          V/s: s0 the slow ramp, s1 and s2 the loop's slopes
     run static V O D C                     a run's waveforms: VIN, OUT, D, CLK (wrdata: time, value)
-    steps static 6000                      the count of time points after which that run stops
+    steps static 6000                      the count of time points at which that run stopped, or would have
     sampler search D C 2e-07               one more sampler of that run: its D and CLK, and the delay of the
                                            copy of OUT it reads (0 when left out)
     step s1 2.26e-08                       the search's step in time at that slope
