@@ -39,18 +39,17 @@
 .param iref_min   = 124n
 * Largest input magnitude of the range.
 .param iin_max    = 100n
-* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction
-* with VCM at 1.65 V, 118.05 mV at ss_3v0_125, rounded up to 1 mV. The thresholds are a capacitor
-* ratio of VCM, so they moved up by about a tenth when VCM rose from 1.5 V.
-.param delta_loop = 0.119
+* Delta as the loop sees it: the largest threshold the comparator bench measured after extraction,
+* 115.15 mV at fs_3v0_125, rounded up to 1 mV.
+.param delta_loop = 0.116
 * PLANNING: OTA feed-through, the change of I/Gm when D flips.
 .param v_feed     = 0.12
-* Comparator delay: the longest the comparator bench measured after extraction (705 ns at
-* fs_3v0_125, 696 ns since), rounded up to 10 ns. The lag term takes it at the steepest slope. delta_loop holds
-* the same lag, so the window and the range bench's loop both count it twice.
-.param t_cmp      = 0.71u
+* Comparator delay: the longest the comparator bench measured after extraction, 765.8 ns at
+* fs_3v6_125, rounded up to 10 ns. The lag term takes it at the steepest slope. delta_loop holds the
+* same lag, so the window and the range bench's loop both count it twice.
+.param t_cmp      = 0.77u
 .param v_lag      = {t_cmp*(iin_max + iref_max)/c_int_low}
-* Swing sum, rounded up to 10 mV (0.417 V -> 0.42 V).
+* Swing sum, rounded up to 10 mV (0.427 V -> 0.43 V).
 .param v_sum      = {ceil(100*(delta_loop + (iin_max + iref_max)*t_clk/c_int_low + v_feed + v_lag))/100}
 * Window half-width: the sum. The integrator bench judges the gain over VCM +/- V_sw, and the
 * range bench fails when U leaves it.

@@ -383,6 +383,19 @@ The table below lists every finding with its case, severity, fix and cover.
      - As S3. The references take their own pin IREF, and a low-range conversion bench
        measures the input leakage over temperature.
      - As S3. Comes with issue 9 and later issues.
+   * - P1
+     - Starving the comparator to 250 nA takes delta past 120 mV
+     - At ss_3v0_125 the steep slope is 39.9 mV/us and the extracted delay 0.70 us, 28 mV of the
+       measured 109 mV. A delay growing as 1/I would put both thresholds near 132 mV at 250 nA.
+     - medium, the blocks' sum could be met only by luck, or the delta rows broken.
+     - The comparator's current is set from the lag sum; 250 nA stays the stretch target, listed
+       with its best figure if the delta rows cannot hold it. The bar is the blocks' sum, at most
+       1.8 uA.
+     - Attempts A1 to A4 and runs C1, C2, P0 and P1 of the comparator design note, section 5: a
+       quarter off the tails and a seventeenth capacitor unit give 262.3 to 448.1 nA with every
+       threshold within 85.56 to 115.15 mV after extraction; half the tails' current breaks the
+       band. The delay rose less than 1/I predicts, since the detectors' wiring sets most of it.
+       The blocks add up to at most 1701.1 nA (channel current split note, run P1).
 
 5. Open rows by issue
 =====================

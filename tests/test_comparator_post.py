@@ -388,8 +388,12 @@ def test_currents_summed(tmp_path):
     (lambda text: text.replace("cmp_search_icmp.txt 4.0", "cmp_search_icmp.txt 4x"), "not a number"),
     (lambda text: text.replace("current sampler search", "current sampler elsewhere"), "names run 'elsewhere'"),
     (lambda text: text.replace("cmp_search_ismp.txt", "cmp_search_gone.txt"), "waveform missing"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("steps search")),
+     "no steps line for run 'search'"),
+    (lambda text: text.replace("steps search", "steps elsewhere"), "names run 'elsewhere'"),
+    (lambda text: text.replace(f"steps search {STEPS}", "steps search 12.5"), "a count of 12.5"),
 ])
-def test_missing_or_garbled_current_fails(tmp_path, edit, says):
+def test_missing_or_garbled_current_or_steps_line_fails(tmp_path, edit, says):
     make_bank_folder(tmp_path)
     path = tmp_path / post.MANIFEST
     path.write_text(edit(path.read_text()))
@@ -461,20 +465,6 @@ def test_run_written_short_of_its_count_fails(tmp_path):
     manifest = tmp_path / post.MANIFEST
     manifest.write_text(manifest.read_text().replace(f"steps search {kept}", f"steps search {kept + 1}"))
     with pytest.raises(post.ComparatorError, match="before"):
-        figures(tmp_path)
-
-
-@pytest.mark.parametrize("edit,says", [
-    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("steps search")),
-     "no steps line for run 'search'"),
-    (lambda text: text.replace("steps search", "steps elsewhere"), "names run 'elsewhere'"),
-    (lambda text: text.replace(f"steps search {STEPS}", "steps search 12.5"), "a count of 12.5"),
-])
-def test_missing_or_garbled_steps_line_fails(tmp_path, edit, says):
-    make_bank_folder(tmp_path)
-    path = tmp_path / post.MANIFEST
-    path.write_text(edit(path.read_text()))
-    with pytest.raises(post.ComparatorError, match=says):
         figures(tmp_path)
 
 

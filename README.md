@@ -100,7 +100,7 @@ order, each importing only modules named before it.
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
 | signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), channel_mc.toml and channel_corners.toml (offline), their implementation file channel.cells.toml, the locked limits, pending |
-| doc/ | one design note per block, the comparator's layout note, design_review.rst (the review table) |
+| doc/ | one design note per block, the comparator's layout note, the channel's current split, design_review.rst (the review table) |
 | tests/ | pytest; tests/faults/ holds the planted faults' patches |
 
 Nothing under build/ (GDS, device cache, extraction, runs) is committed.

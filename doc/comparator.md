@@ -4,12 +4,11 @@ The hysteretic comparator of the loop, with delta set by DSEL, and the sampler t
 decision at CLK. Each figure below names the run that made it (section 11). The layout is described
 in the comparator layout note.
 
-The figures of sections 2 to 10 were made with the comparator's reference at 1.5 V. It is now VCM,
-at 1.65 V, and the thresholds are a capacitor ratio of it, so they rose by about a tenth. After
-extraction at the 17 corners delta_pos is now 91.05 to 117.03 mV and delta_neg 95.76 to 118.05 mV,
-highest at ss_3v0_125, with the longest delay 684.6 ns (run M). At tt on the schematic the slow ramp
-gives 98.48 and 98.30 mV against 88.93 and 89.12 mV at 1.5 V (run N). The margin to 120 mV is about
-2 mV.
+Sections 4, 5, 6, 9 and 10 describe the comparator as it now stands: tails at three quarters of
+their earlier current, a seventeenth capacitor unit on each threshold node, the quarter-current bias
+of the bias design note, and VCM at 1.65 V (runs P0 and P1). The text of sections 1 to 3, 7 and 8 and
+the older runs of section 11 predate these changes, and their figures were made with the reference
+at 1.5 V.
 
 ## 1. How the comparator works
 
@@ -84,14 +83,14 @@ device, W/L 0.42/0.5 um.
 | role | devices | W/L (um) x count | current |
 |---|---|---|---|
 | input pair, each detector | xup_in, xup_ref, xdn_in, xdn_ref | 1/2 x 2 | tail 100 nA |
-| tail | xup_tail, xdn_tail | 2/4 x 2 | 100 nA |
+| tail | xup_tail, xdn_tail | 1.55/4 x 2 | about 80 nA |
 | mirror load, strong inversion | xup_load, xup_mirror, xdn_load, xdn_mirror | 0.42/8 | 50 nA |
 | clamp | xup_clamp, xdn_clamp | 0.42/8 | 50 nA far from the trip, about 1 nA at it |
 | gain device | xup_gain, xdn_gain | 0.5/0.5 x 2 | 20 nA at the trip |
 | gain node sink | xup_sink, xdn_sink | 0.42/4 x 2 | 20 nA |
 | clamp-gate replica | xcg_gain, xcg_clamp, xcg_sink | 0.5/0.5, 0.42/8 x 10, 0.42/4 | 10 nA |
 | delay stage | xdelay_sp, xdelay_sn; xslow_p, xslow_n | 2/4; 0.42/4 | 50 nA |
-| threshold capacitors | xcap_up_hold, xcap_up_kick (and dn) | MIM 6 x 6 um, 15 and 1 | |
+| threshold capacitors | xcap_up_hold, xcap_up_kick (and dn) | MIM 6 x 6 um, 16 and 1 | |
 
 The strong-inversion mirror halves its share of the offset at no cost in speed; the pair's area is
 kept small because its drain is on xu (section 5).
@@ -99,36 +98,56 @@ kept small because its drain is on xu (section 5).
 ## 5. Figures
 
 The delta rows are judged on every value the comparator bench prints: the slow ramp (2 mV/us) and
-the loop's two slopes I_ref/C and (I_ref + 100 nA)/C, 21.9 and 39.5 mV/us with the 5.70 pF bank,
+the loop's two slopes I_ref/C and (I_ref + 100 nA)/C, 22.5 and 40.0 mV/us with the 5.70 pF bank,
 where the sampler takes the decision at CLK (section 6). The table below gives the range over the
 17 corners.
 
-| figure | schematic (run I) | after extraction (run H) |
+| figure | schematic (run P0) | after extraction (run P1) |
 |---|---|---|
-| delta_pos_mv, every value | 84.80 to 96.12 | 81.74 to 107.81 |
-| delta_neg_mv, every value | 84.59 to 96.18 | 86.71 to 109.05 |
-| lowest value, corner | 84.59, ff_3v6_125 | 81.74, ff_3v6_125 |
-| highest value, corner | 96.18, fs_3v6_m40 | 109.05, ss_3v0_125 |
-| delay at slope s1, rise | 128 to 244 ns | 353 to 696 ns |
-| i_comparator_na, comparator and sampler | 228 to 318 | 275 to 464 |
+| delta_pos_mv, every value | 86.53 to 100.16 | 85.60 to 115.15 |
+| delta_neg_mv, every value | 85.80 to 99.72 | 85.56 to 112.32 |
+| slow threshold, lowest and highest | | 85.56 (ff_3v6_125) to 95.13 (fs_3v0_m40) |
+| loop threshold at slope s2, highest | | 115.15, fs_3v0_125 |
+| delay, every loop ramp | | 320.7 to 765.8 ns (fs_3v6_125) |
+| i_comparator_na, comparator and sampler | | 262.3 to 448.1 nA (ff_3v6_125), 324.3 at tt |
+| i_cmp_alone_na and i_sampler_na at tt | | 262.1 and 62.3 nA |
 
-The loop sees up to 109 mV after extraction, against the static 92 mV, because the detector's
-node xu carries about 12 fF of wiring and the gain node about 10 fF. With the earlier 1.88 pF bank
-the loop's slopes were three times steeper and the extracted comparator reached 133.7 mV at
-fs_3v0_125 (run C). The cap bank now uses 20 um units, which lowered the slopes by three and brought
-every value inside the band. The shared bench conditions take the loop delta as 111 mV and the
-delay as 0.71 us, the largest values of run B, which still cover run H (109.05 mV, 696 ns).
+The loop's thresholds lie up to 26 mV above the slow ones after extraction and about 5 mV above them
+on the schematic. The delay after extraction is two to three times the schematic's: the detector's
+node xu carries about 12 fF of wiring and the gain node about 10 fF. The shared bench conditions
+take the loop delta as 116 mV and the delay as 0.77 us, the largest values of run P1 rounded up.
+The margins to the band are 5.6 mV below and 4.8 mV above.
 
-Under mismatch the thresholds spread with each detector's pair and load offset. Run H samples 40
-mismatch draws at tt after extraction: delta_pos from 69.0 to 121.7 mV and delta_neg from 67.4 to
-124.8 mV, 9 and 9 of 120 values outside 80 to 120 mV. The stretch rows delta_pos_mc and delta_neg_mc
-are therefore missed and listed as pending. Run D, on the schematic of an earlier sizing, gave the
-same spread (66.7 to 126.0 mV).
+Under mismatch the thresholds spread with each detector's pair and load offset. Run P1 samples 40
+mismatch draws at tt after extraction: delta_pos from 74.1 to 127.1 mV and delta_neg from 69.1 to
+123.0 mV, 12 and 8 of 120 values outside 80 to 120 mV. The stretch rows delta_pos_mc and delta_neg_mc
+are therefore missed and listed as pending.
 
-The comparator and its sampler draw 275 to 464 nA after extraction (337 nA at tt), against the
-250 nA target of the project's stretch row i_comparator, which is missed and listed. The comparator
-alone takes 264 to 446 nA, mostly its two detectors' tails and the latch's 25 nA pull-ups. The sampler
-takes 11 to 22 nA over one clock period that holds a decision.
+The comparator and its sampler draw 262.3 to 448.1 nA after extraction, against the 250 nA target of
+the project's stretch row i_comparator. Three changes were tried on the extracted netlists of the
+earlier sizing (runs A1 to A4), editing the tails' width and adding capacitor units in the netlist
+itself, at the corners of the lowest slow threshold (ff_3v6_125), the highest loop threshold
+(ss_3v0_125) and tt. The table below gives the lowest and the highest threshold of each, with the
+comparator's own current at tt and at ff_3v6_125.
+
+| attempt | tails | hold units | lowest, highest threshold (mV) | i_cmp_alone_na, tt and ff_3v6_125 |
+|---|---|---|---|---|
+| earlier sizing (run C1) | 2 um, 110 nA | 15 | 91.05, 118.02 | 327.2, 450.9 |
+| A1 | 1.5 um | 15 | 88.91, 120.15 (ss_3v0_125), missed | 271.7, 403.3 |
+| A2, taken as 1.55 um | 1.5 um | 16 | 83.74, 114.77 | 271.7, 403.1 |
+| A3 | 1 um | 16 | 79.00 (ff_3v6_125), 117.76, missed | 218.4, 359.1 |
+| A4 | 1 um | 15 | 84.17, 123.27 (ss_3v0_125), missed | 218.5, 359.3 |
+
+A cut of the tails by a quarter raised the highest loop threshold by only 2 mV, since most of the
+lag comes from the detectors' wiring, and it lowered the slow threshold at ff_3v6_125 by 2 mV. A seventeenth unit lowers every threshold by about a seventeenth and makes room
+for it. At half the tails' current the band is too narrow for both ends: with the seventeenth unit
+the slow threshold at ff_3v6_125 falls under 80 mV, and without it the loop threshold at ss_3v0_125
+rises over 120 mV. A2 was built with 1.55 um tails, which keeps the width off the kit's 1.5 um bin
+edge, and run P1 gives its figures above. The sampler now draws 54.0 to 77.7 nA over a clock period
+that holds a decision; the earlier bench read 11 to 22 nA from a mean whose ends fell inside the
+supply current's step-to-step ringing (section 6). The 250 nA target stays missed, with A2 as its best
+figure, and is listed in signoff/pending. Cutting the lag of the extracted detectors would come
+first, by a tighter layout of the nodes xu and zu.
 
 ## 6. The bench
 
@@ -139,27 +158,46 @@ Run 1 holds the loop's slopes. VIN ramps between VCM -/+ 0.4 V, each judged ramp
 same slope in the other sense, as in the loop: s1 down, s1 up, s1 down, s2 up, s2 down, s2 up, the
 last two of each slope judged. Four samplers decide each judged ramp. Their clocks are made from OUT's
 own crossing, one step of 1.5 mV of U apart, from one step before the crossing to two after it; the
-samplers read OUT redrawn 205 ns late, so that a clock can come before the crossing. The threshold as
+samplers read OUT redrawn 205 ns late, so that a clock can come before the crossing. Three of them are
+event-domain flip-flops and the fourth is the sampler cell on a supply of its own. The threshold as
 the loop sees it is U at the first caught edge, with a missed one within 1.5 mV below it. The loop's
-own sampler stays on OUT, unclocked, as its only load. Run 1 also gives the comparator's current over
-the ramps and the sampler's current over one period about each of its edges.
+own sampler stays on OUT, unclocked, as its only load.
 
 Run 2 is the slow triangle from VCM up to +0.2 V, down to -0.2 V and up again, at 2 mV/us end to end.
 The fall and the second rise are judged. The middle is not crossed faster: a threshold node droops
 while it floats, and a faster middle raised the lowest slow threshold by 0.9 mV at ff_3v6_125 after
 extraction (scratch run J).
 
-Three numerical settings are needed, each found by scratch run J on the tt and ff_3v6_125 decks.
+The deck writes the supplies' currents as waveforms. The post script takes the comparator's mean over
+the ramps of run 1 and the sampler cell's over one period about each of its clock edges, each from the
+integrated charge. Under trapezoidal integration a supply's current rings from step to step, by up to
+17 uA at the sampler's after extraction, and a mean cut inside the ringing read 13 nA where the charge
+gives 52 to 64 nA (scratch run O).
+
+Each run goes on in blocks of time points and stops at the end of a block that leaves it behind its
+schedule: 20 us after the first 3000 points and 20 us more after each further 2000. The good runs of
+run P1, 17 corners and 40 samples, took 1600 to 6800 points and kept 2.3 times ahead of the schedule.
+A window the run did not reach, a ramp on which OUT never crosses or first moves the wrong way, a
+search left undecided and a sampler that did not hold all read as no threshold. The figure is then U
+at the window's end, 199.9 mV on the slow ramp and 398 to 399 mV at the loop's slopes, which no threshold of
+the band can be. The post script refuses a window whose end lies under 150 mV.
+
+The numerical settings are given in the table below, each with what it prevents.
 
 | setting | what it prevents |
 |---|---|
-| time step at most 200 ns in run 1 | with 1 us the latch flipped inside one long step on a s1 fall, 15 mV before its time, at tt after extraction |
-| chgtol 1e-15 | with the default 1e-14 the slow threshold at ff_3v6_125 on the schematic read 82.7 mV against 84.8 mV |
-| clocks from OUT's own crossing | clocks placed from an earlier run's crossing missed by up to 190 ns on the schematic, where a run with other breakpoints crossed later |
+| time step at most 200 ns in run 1 | with 1 us the latch flipped inside one long step on a s1 fall, 15 mV before its time, at tt after extraction (run J) |
+| chgtol 1e-15 | with the default 1e-14 the slow threshold at ff_3v6_125 on the schematic read 82.7 mV against 84.8 mV (run J) |
+| clocks from OUT's own crossing | clocks placed from an earlier run's crossing missed by up to 190 ns on the schematic, where a run with other breakpoints crossed later (run J) |
+| Gear integration at reltol 5e-4 | trapezoidal at 5e-4 rang on D for one step as OUT fell at fs_3v6_125 on the schematic, which read as a sampler that did not hold (run O) |
 
-The bench costs 42 s of one core a corner after extraction and 23 s on the schematic (runs H and I,
-six and two runs at once on a loaded machine), against 92 s after extraction for the earlier bench,
-which placed its clock edges from a probe run (run K). Its row in the architecture's time budget is 8 s.
+Gear at 5e-4 gave every threshold within 0.04 mV of trapezoidal at 1e-4, at tt after extraction and
+at fs_3v6_125 on the schematic, with four fifths of the time points. The flip-flops gave the same
+thresholds as three sampler cells to 1 uV at tt after extraction, at half the cost of run 1 (run O).
+The bench took 59.7 CPU-minutes for its 57 runs after extraction in run P1, 62.8 s a run with seven
+runs at once, and 8.9 CPU-minutes for 17 runs on the schematics in run P0, against 137.9 and 22.4 in
+the clean-clone run T6 (README, section 3). Its row in the architecture's time budget is 7.5
+CPU-minutes after extraction.
 
 ## 7. The sampler
 
@@ -186,28 +224,33 @@ The table below gives what each entry of the fault table sees.
 | fault | caught by | result |
 |---|---|---|
 | hysteresis_short_lvs | lvs | comparator fails: 5 MIM units in the layout against 6 in the schematic, 53 nets against 54 (run L) |
-| hysteresis_short_delta | delta_pos | not entered: the bench's slow run passed its 10-minute time-out at every corner (run L) |
+| hysteresis_short_delta | delta_pos | caught after extraction at the 17 corners: delta_pos reads 199.9, 398.9 and 398.0 mV at tt (run P1) |
 
-A time-out ends a run in error, which does not count as a catch, and the 17 corners would cost
-about 170 CPU-minutes a sign-off run. The delta entry waits for the bench to bound its runs by a
-step count. The pre-extraction run judges no layout, so neither entry can fail there.
+With ku on VCM the comparator oscillates once VIN settles at VCM after the sweep, a time point every
+few ns. Before the runs were bounded the slow run passed signoff's 10-minute time-out at every
+corner (run L). In run P1 each run stopped at its count of 18000 points and the fault took 36.5
+CPU-minutes; with the schedule of section 6 a run stops after its first 3000 points (run O). The
+pre-extraction run judges no layout and simulates the schematic, which keeps ku, so neither entry
+can fail there.
 
 ## 10. Not run, and open
 
 - The 10 mV and the 0 mV settings were not simulated.
-- The comparator bench bounds its runs by signoff's time-out only, not by a count of steps. A comparator
-  without hysteresis keeps its slow run going past ten minutes (section 9).
-- The comparator and sampler draw 275 to 464 nA after extraction against the 250 nA target (run H).
-  No change to the design was tried for it.
-- The area is about three times the 8000 um2 budget for comparator and sampler. The four MIM groups
-  alone take about 8000 um2.
-- The comparator bench takes about 42 s of one core a corner after extraction (run H), five times
-  its time budget of 8 s.
+- The comparator and sampler draw 262.3 to 448.1 nA after extraction against the 250 nA target (run
+  P1), the best of three recorded attempts (section 5).
+- The comparator takes 29,422 um2 (253.40 x 116.11 um) and the sampler 1,386 um2, almost four times
+  the 8000 um2 budget for both (`make layout` at commit 2fb2b52).
+- The comparator bench takes 59.7 CPU-minutes after extraction (run P1) against its time budget of
+  7.5.
+- The schedule that bounds each run was set from the good runs of run P1 and the oscillating fault
+  on the schematic; a comparator slow enough to fall behind it would read as missed thresholds.
 - The comparator's timing depends on numerical settings far more than a static design should: a long
   time step, a coarse charge tolerance or other breakpoints move OUT's crossing by up to 190 ns on a
   judged ramp (section 6). The slow thresholds depend on how long a threshold node has floated, by
   0.9 mV over 100 us at ff_3v6_125. Neither was studied further. The droop matters for the
   low range, where a threshold node floats for milliseconds.
+- The comparator's wiring was not redrawn for the new tail width and hold unit; the layout follows
+  the schematic, and drc, lvs and pex pass (run P1).
 
 ## 11. Runs
 
@@ -240,3 +283,13 @@ step count. The pre-extraction run judges no layout, so neither entry can fail t
   comparator's reference renamed VCM, VCM at 1.65 V), after extraction.
 - N: `signoff sim signoff/channel.toml comparator --schematic --corner tt -j 1` at the same commit, and a
   scratch copy of its tt deck with VCM at 1.5 V, not committed.
+- C1: `signoff sim signoff/channel.toml comparator -j 5 --samples 0`, 2026-12-23, after extraction,
+  with the comparator and bias of commit 6790951 and this change's bench before its Gear setting.
+- A1 to A4: scratch copies of run C1's folders at tt, ss_3v0_125 and ff_3v6_125, 2026-12-23, with the
+  tails' width edited and capacitor units added in the extracted netlist, not committed.
+- C2: as C1 with the comparator of section 4, 2026-12-23.
+- O: scratch copies of the bench at tt after extraction, at tt and fs_3v6_125 on the schematic, and
+  on a schematic copy with ku tied to VCM, 2026-12-23, each setting changed alone, not committed.
+- P0: `signoff run signoff/channel_pre.toml -j 5`, 2026-12-23, on the sources of commit 6b70b74.
+- P1: `signoff run signoff/channel.toml -j 7`, 2026-12-23, commit 2fb2b52, with runs stopped at a count
+  of 12000 and 6000 points in place of the schedule of section 6.

@@ -1,8 +1,13 @@
 # integrator_ota and bias: design
 
-The integrator's amplifier and the bias that feeds it (architecture, sections 2, 5, 9 and 11;
-design review O3, O4, B2). Figures before extraction (runs A, B, F, G) and after it (runs C, D,
-E).
+The integrator's amplifier and the bias that feeds it. Figures before extraction (runs A, B, F, G)
+and after it (runs C, D, E).
+
+The bias cell has since been rebuilt from chains at a half and a quarter of the unit's current, and
+has a design note of its own. Its figures here, the bias rows of sections 1 and 3, the bias paragraph
+of section 2 and the bias table of section 4, describe the single-device bias of before, which drew
+360.6 to 370.1 nA. The bias now draws 133.8 to 145.6 nA after extraction and meets its 150 nA, and
+the OTA draws 654.2 to 681.5 nA (run P1 of the bias design note).
 
 ## 1. Figures
 
