@@ -1,9 +1,9 @@
 * ota_op: gm and gds of bias + integrator_ota at output = VCM, tt 3.3 V 27 C, and the gain there.
 * ------------------------------------------------------------------------------------------------
-* ota_op.sp: small-signal parameters of the amplifier for the hand gain
+* ota_op.sp: small-signal parameters of the amplifier for the gain formula
 * ------------------------------------------------------------------------------------------------
 * Not a sign-off bench, and no configuration lists it. It loads its own tt models so that
-* tests/test_gain_hand.py can run it alone from any folder and check the gain by hand calculation.
+* tests/test_gain_hand.py can run it alone from any folder and compare the gain with its gm-gds formula.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/integrator_ota.spice

@@ -116,7 +116,10 @@ The loop's thresholds lie up to 26 mV above the slow ones after extraction and a
 on the schematic. The delay after extraction is two to three times the schematic's: the detector's
 node xu carries about 12 fF of wiring and the gain node about 10 fF. The shared bench conditions
 take the loop delta as 116 mV and the delay as 0.77 us, the largest values of run P1 rounded up.
-The margins to the band are 5.6 mV below and 4.8 mV above.
+The lowest delta is a slow threshold at ff_3v6_125, the capacitor ratio less the clamp's early trip,
+which is largest when hot. The highest is a loop threshold at slope s2 at fs_3v0_125, the slow one
+plus the extracted delay times the steepest slope. The margins to the band are 5.6 mV below and
+4.8 mV above.
 
 Under mismatch the thresholds spread with each detector's pair and load offset. Run P1 samples 40
 mismatch draws at tt after extraction: delta_pos from 74.1 to 127.1 mV and delta_neg from 69.1 to
