@@ -47,43 +47,44 @@ CI runs `make test`, `make layout` and both sign-off runs, the post-extraction r
 time, and the whole run's CPU time closes the log. The specification gives CI 60 minutes on two
 cores, 120 CPU-minutes in all.
 
-The table below gives each bench's cost in the clean-clone run at commit 422cd8b on seven cores
-(run T6): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
+The table below gives each bench's cost in the clean-clone run at commit 251c7ce on seven cores
+(run T9): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
 row in the architecture's time budget. A run's seconds are its wall time with seven runs at once,
 from the file times of its run folder.
 
 | bench | runs, post / pre | seconds a run, post / pre | CPU-minutes, post / pre | budget row, post |
 |---|---|---|---|---|
-| comparator | 57 / 17 | 145.2 / 79.2 | 137.9 / 22.4 | 7.5 |
-| range | 17 / 17 | 100.0 / 55.0 | 28.3 / 15.6 | 4 |
-| references | 217 / 217 | 2.6 / 1.8 | 9.3 / 6.4 | 14.5 |
-| buffer | 17 / 17 | 28.6 / 16.3 | 8.1 / 4.6 | 3.5 |
-| integrator | 17 / 17 | 5.5 / 2.5 | 1.6 / 0.7 | 1.5 |
+| comparator | 57 / 17 | 57.1 / 31.4 | 54.2 / 8.9 | 7.5 |
+| range | 17 / 17 | 101.0 / 72.5 | 28.6 / 20.5 | 4 |
+| references | 217 / 217 | 2.1 / 1.6 | 7.7 / 5.8 | 14.5 |
+| buffer | 17 / 17 | 23.5 / 15.1 | 6.7 / 4.3 | 3.5 |
+| integrator | 17 / 17 | 11.7 / 7.5 | 3.3 / 2.1 | 1.5 |
+| fault hysteresis_short_delta | 17 / none | 61.6 / none | 17.5 / none | part of 4 |
 
 The runs as a whole are given in the next table.
 
 | run | wall | CPU-minutes, user and system |
 |---|---|---|
-| post-extraction sign-off, seven cores (T6) | 28 min 21 s | 188.8 |
-| pre-extraction sign-off, seven cores (T6) | 8 min 5 s | 49.4 |
-| whole `.ci/run`, seven cores (T6) | 38 min 20 s | 240.2 |
+| post-extraction sign-off, seven cores (T9) | 23 min 33 s | 113.2 |
+| pre-extraction sign-off, seven cores (T9) | 12 min 8 s | 49.7 |
+| whole `.ci/run`, seven cores (T9) | 37 min 21 s | 164.6 |
 
-The whole run takes 240 CPU-minutes against the 120 of the specification, and CI misses its budget.
-The machine ran the same work about 2.5 times slower than in the earlier run T3 (41 min 51 s and
-80.7 CPU-minutes on two cores at commit 7bf980f): the comparator bench at tt after extraction took
-108 s of CPU at commit 0a3d8ed and 106 s at commit 422cd8b, side by side (run T7), against 43 s a run
-in T3. The buffer bench and the range bench through the buffer add the rest. The comparator and
-range benches stay far over their budget rows, and the budget stands in signoff/pending. The
-comparator bench was cut from 92 s a run by deciding each ramp with four samplers clocked from OUT's
-own crossing (comparator design note, section 6), the range bench from 66 s by a coarser step limit
-that left every trial's extremes within 0.3 mV. A mismatch sample of the references bench stops
-after its operating points, since only mismatch_pct is judged there.
+The whole run takes 165 CPU-minutes against the 120 of the specification, and CI misses its budget,
+though by less than the 240 of the earlier run T6 at commit 422cd8b. The comparator bench fell from
+137.9 to 54.2 CPU-minutes after extraction: three of its four search samplers are now event-domain
+flip-flops, it integrates with Gear at reltol 5e-4, and each run goes on only while it keeps to a
+schedule of time points (comparator design note, section 6). The fault hysteresis_short_delta, new
+in this run, adds 17.5, each of its runs stopping at its first block of 3000 points while the
+comparator oscillates. The range bench through the buffer stays the next largest. The machine ran
+the same work about 2.5 times slower than in the earlier two-core run T3 (41 min 51 s and 80.7
+CPU-minutes at commit 7bf980f), and the budget stands in signoff/pending. A mismatch sample of the
+references bench stops after its operating points, since only mismatch_pct is judged there.
 
 - T3: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-22, with
   other work on the machine's other cores.
 - T6: `CI=true HOME=$(mktemp -d) taskset -c 1-7 bash .ci/run` on a clean clone of 422cd8b, 2026-12-22.
-- T7: `signoff sim signoff/channel.toml comparator --corner tt -j 1 --samples 0` in clean copies of
-  0a3d8ed and 422cd8b at once, after `make layout` in each, 2026-12-22.
+- T9: the same command on a clean clone of 251c7ce, 2026-12-23, exit 0, both sign-off runs SIGNOFF
+  OPEN.
 
 `make mc500` and `make corners` run nothing that CI runs. Their rows that can't be met yet (the
 conversions are not built) stand in signoff/pending. The Monte Carlo results note holds the tables
