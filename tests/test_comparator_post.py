@@ -508,3 +508,16 @@ def test_bank_delay_garbled_fails(tmp_path, word, says):
     path.write_text(path.read_text().replace(" 2e-07", f" {word}"))
     with pytest.raises(post.ComparatorError, match=says):
         figures(tmp_path)
+
+
+@pytest.mark.parametrize("ends", [(0.2, 0.3), (0.3, 0.2)])
+def test_miss_reads_the_least_window_end_in_either_order(tmp_path, ends):
+    # A comparator that never switches, its s1 rise windows ending at unequal U: the least one is printed.
+    make_folder(tmp_path, dp=0.3)
+    path = tmp_path / post.MANIFEST
+    rows = path.read_text().splitlines()
+    picks = [k for k, row in enumerate(rows) if row.startswith("window s1 s1 rise")]
+    for k, u_end in zip((picks[0], picks[-1]), ends):
+        rows[k] = " ".join(rows[k].split()[:6] + [f"{u_end:.6f}"])
+    path.write_text("\n".join(rows) + "\n")
+    assert figures(tmp_path)[("s1", "rise")] == pytest.approx(200.0)
