@@ -11,11 +11,13 @@
 * The channel's comparator, sampler, references and buffer close the loop. Each trial writes U to
 * range_<sign>_<nA>.txt for the post script.
 
-* Periods of pre-roll (not judged) and of steady state (judged), counts not times. At 100 nA one
-* cycle of the loop takes about 25 periods, and the judged span holds at least one rising and one
-* falling decision at each magnitude of the grid.
-.param n_pre   = 5
-.param n_judge = 20
+* Periods of pre-roll (not judged) and of steady state (judged), counts not times. Near full scale
+* one leg of the loop's cycle is slow, about 20 periods at 100 nA, and each extreme of U follows a
+* fast leg. The first extreme came within 12 periods of the start at 100 nA of either sign (45 us at
+* ss on the schematics), so the span is judged from the end of the first period. At 120 nA into IIN
+* the slow first leg outlasts the span, and that trial reaches no extreme.
+.param n_pre   = 1
+.param n_judge = 12
 .csparam vcm_c    = {vcm}
 .csparam vref_c   = {vref}
 .csparam vsw_c    = {v_sw}

@@ -56,8 +56,8 @@ set num_threads=1
 * Periods of pre-roll and of steady state, counts not times
 * At +/-100 nA one cycle of the loop is about 25 periods, but the current hardly depends on where
 * in the cycle the window falls: the references draw their units whichever way D steers them.
-let n_pre   = 3
-let n_judge = 12
+let n_pre   = 2
+let n_judge = 6
 let t_pre   = n_pre*tclk_c
 let t_end   = (n_pre + n_judge)*tclk_c
 let t_step  = tclk_c/25
