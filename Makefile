@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------------------------------------
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
-BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler references input_buffer
+BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler references input_buffer channel
 INSTALLED := build/.installed
 
-.PHONY: layout signoff signoff-pre mc500 corners test check-rings study
+.PHONY: layout signoff signoff-pre mc500 corners test check-rings picture study
 
 # Python packages of pyproject.toml
 # Installed again only when pyproject.toml changes. layout and check-rings do not depend on it,
@@ -17,7 +17,7 @@ $(INSTALLED): pyproject.toml
 	@mkdir -p $(dir $@)
 	@touch $@
 
-# Every block's layout, into build/gds/
+# Every block's layout, then the channel's, into build/gds/
 layout:
 	$(PYTHON) -m blueprint_cells.build $(BLOCKS)
 
@@ -42,6 +42,10 @@ corners: $(INSTALLED) layout
 # Each protected group in the single hole of a closed ring of its type
 check-rings: layout
 	$(PYTHON) -m blueprint_cells.rings build/gds
+
+# The channel's floorplan for the datasheet, from its GDS
+picture: layout
+	$(PYTHON) -m blueprint_cells.picture build/gds/channel.gds doc/channel_floorplan.png
 
 # A study deck at tt on the schematics: make study DECK=benches/studies/NAME.sp
 # The deck runs in build/study/ with the kit's models and every cell's schematic before it.

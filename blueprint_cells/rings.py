@@ -22,14 +22,15 @@ from . import tech
 # (block, group subcell, ring type): the integrator's PMOS input pair sits in an n-tap ring, the
 # reference sink's matched nfet chains in a p-tap ring and the source's pfet chains in an n-tap ring.
 # The input buffer's pass device with its cascode, and its amplifier's nfet input pair, each sit in
-# a p-tap ring.
-PROTECTED = [
+# a p-tap ring. The channel holds the same five groups, its blocks placed in it unchanged.
+GROUPS = [
     ("integrator",   "integrator__xota_pair",        "n"),
     ("references",   "references__sink_chains",      "p"),
     ("references",   "references__source_chains",    "n"),
     ("input_buffer", "input_buffer__pass_cascode",   "p"),
     ("input_buffer", "input_buffer__input_pair",     "p"),
 ]
+PROTECTED = GROUPS + [("channel", group, want) for _, group, want in GROUPS]
 SEARCH = 3000  # dbu around a group in which tap counts as its ring, open or closed
 
 

@@ -28,6 +28,9 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -37,7 +40,7 @@ LAYERS = {
 }
 
 # The label layer of each routing layer: port labels go on metal (signoff help drawn).
-LABEL_OF = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label", "met4": "met4_label"}
+LABEL_OF = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label", "met4": "met4_label", "met5": "met5_label"}
 
 # Kit devices the library draws (architecture, section 1); nothing else.
 MODELS = {

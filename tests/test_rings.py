@@ -1,8 +1,10 @@
-"""The ring check on small layouts it draws itself, and on the built integrator and references."""
+# ------------------------------------------------------------------------------------------------
+# test_rings.py: the ring check on small layouts and on the built blocks and channel
+# ------------------------------------------------------------------------------------------------
 import klayout.db as db
 import pytest
 
-from blueprint_cells import rings, tech
+from blueprint_cells import channel, rings, tech
 from blueprint_cells.blocks import BLOCKS
 from blueprint_cells.primitives.guard_ring import draw_ring
 
@@ -99,14 +101,17 @@ def test_missing_group_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """Every block the check protects, built into one folder."""
+    """Every block the check protects, and the channel that holds them, built into one folder."""
     folder = tmp_path_factory.mktemp("gds")
-    for block in sorted({block for block, _, _ in rings.PROTECTED}):
-        BLOCKS[block]().write_gds(folder / f"{block}.gds")
+    blocks = {}
+    for block in sorted({block for block, _, _ in rings.PROTECTED} - {channel.NAME}):
+        blocks[block] = BLOCKS[block]()
+        blocks[block].write_gds(folder / f"{block}.gds")
+    channel.build(blocks=blocks).write_gds(folder / f"{channel.NAME}.gds")
     return folder
 
 
-@pytest.mark.parametrize("block", ["integrator", "references", "input_buffer"])
+@pytest.mark.parametrize("block", ["integrator", "references", "input_buffer", "channel"])
 def test_built_block_passes(built, block):
     protected = [entry for entry in rings.PROTECTED if entry[0] == block]
     assert protected
