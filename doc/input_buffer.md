@@ -153,9 +153,13 @@ a capacitor C_dl gives 100 C_dl dV / Q_ref.
 
 ## 8. The range bench through the buffer
 
-The range bench now takes IIN through the buffer into the integrator, its window VCM +/- V_sw with
-V_sw the swing sum, 0.43 V. The electrode's exchange no longer reaches the loop, so each trial runs
-20 periods before its 40 judged ones, against 50 and 150 before. input_range is 120 nA at all 17
+The figures of this section come from the range bench as it stood before the channel was drawn,
+with the loop closed by a bench comparator, sampler and references. The bench now runs the
+channel's own loop (channel design note, section 5).
+
+The range bench took IIN through the buffer into the integrator, its window VCM +/- V_sw with
+V_sw the swing sum, 0.43 V. The electrode's exchange no longer reached the loop, so each trial ran
+20 periods before its 40 judged ones, against 50 and 150 before. input_range was 120 nA at all 17
 corners on the schematic (run R), with U at 1.29 to 2.01 V at +/-100 nA.
 
 Run Q ran 64 periods at +100 nA at tt and set the decisions beside the recursion of equations 1
