@@ -260,6 +260,23 @@ def next_height(group):
     return group.box.top + dbu(GROUP_SPACE) + (dbu(tech.NWELL_TAP_ENC) if group.kind == "nfet" else 0)
 
 
+def read_gds(path, error):
+    """The layout of a GDS file and its one top cell; raises error for a missing or garbled file, or one
+    with several top cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such GDS (run make layout)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as problem:  # klayout raises its own RuntimeError on a garbled stream
+        raise error(f"{path}: not a readable GDS ({problem})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path}: {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
 def new_cell(name):
     layout = db.Layout()
     layout.dbu = 0.001

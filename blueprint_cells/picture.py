@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from . import layout as lo
 from . import tech
 from .magic import root
 
@@ -46,18 +47,9 @@ def text(region_cell, layer, string, x, y, size):
 
 def scene(path):
     """A layout of the picture's shapes, from the channel's GDS."""
-    path = Path(path)
-    if not path.is_file():
-        raise PictureError(f"{path}: no such GDS (run make layout)")
-    source = db.Layout()
-    try:
-        source.read(str(path))
-    except Exception as error:  # klayout raises its own RuntimeError on a garbled stream
-        raise PictureError(f"{path}: not a readable GDS ({error})") from None
-    tops = source.top_cells()
-    if len(tops) != 1 or not list(tops[0].each_inst()):
-        raise PictureError(f"{path}: one top cell with placed blocks expected")
-    top = tops[0]
+    source, top = lo.read_gds(path, PictureError)
+    if not list(top.each_inst()):
+        raise PictureError(f"{path}: no placed blocks in the top cell")
 
     layout = db.Layout()
     layout.dbu = 0.001

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import layout as lo
 from . import tech
 
 # (block, group subcell, ring type): the integrator's PMOS input pair sits in an n-tap ring, the
@@ -53,18 +54,7 @@ def _region(layout, cell, name):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RingCheckError(f"{path}: no such GDS (run make layout)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:  # klayout raises its own RuntimeError on a garbled stream
-        raise RingCheckError(f"{path}: not a readable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingCheckError(f"{path}: {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return lo.read_gds(path, RingCheckError)
 
 
 def group_devices(layout, top, group):

@@ -79,8 +79,8 @@ The table below lists every finding with its case, severity, fix and cover.
        note, section 7, run E). The comparator bench (benches/comparator.sp) takes the decision
        from it at CLK, and delta_pos and delta_neg judge the thresholds it catches at 17 corners
        before and after extraction (comparator design note, section 5, runs H and I). The range
-       bench closes its loop with a bench sampler until the channel is laid out whole with issue
-       11.
+       bench closes the loop through the channel's own sampler, and input_range is 120 nA at 17
+       corners before and after extraction (channel design note, section 5, runs P2 and P3).
    * - O2
      - DNL and carry cannot get a corner's extracted figures
      - A command bench simulates one cell's netlist and cannot read another bench's figures.
@@ -215,7 +215,8 @@ The table below lists every finding with its case, severity, fix and cover.
        input_range is met at 17 corners (integrator design note, section 1, runs A, D and E).
        The measured loop delta (111 mV) and delay (0.71 us) replaced the planning values, and
        input_range stayed met, 110 to 120 nA at 17 corners (integrator design note, section 8,
-       run H). The loop of real blocks comes with issue 11.
+       run H). On the channel's own loop input_range is 120 nA at 17 corners after extraction,
+       with U at most 2.059 V against the window's 2.08 V (channel design note, section 5, run P2).
    * - B3
      - Issues too large for a session
      - The channel issue needed hours of its own conversions and a local sign-off before any
@@ -310,7 +311,8 @@ The table below lists every finding with its case, severity, fix and cover.
        in the pending list (integrator_ota and bias design note, section 4, run E). The row
        i_comparator waits for the comparator bench's figure. The buffer's bench prints i_buffer_na,
        176.2 to 181.0 nA after extraction against 190 nA (input buffer design note, section 6,
-       run P). supply_current comes with issue 11.
+       run P). The channel draws 1.459 to 1.811 uA after extraction at 17 corners, and
+       supply_current is met (channel design note, section 4, run P2).
    * - R3
      - The gain fault asks for a device the kit lacks
      - A tenth of a 4 um wide device is under the 0.42 um minimum width of both thick-oxide
@@ -409,8 +411,6 @@ cover it brings.
 
    * - issue or work
      - rows
-   * - issue 11, channel laid out whole
-     - the range on the real loop for O1 and B2, and supply_current for R2
    * - sequencer, counter and model, not filed yet
      - O2, O5 / L4, the start phase of S2, R4 and C2, the model's part of L2, R5 and C1
    * - transistor-level conversions, not filed yet

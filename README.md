@@ -32,7 +32,8 @@ The other jobs are given in the table below.
 
 | job | what it does |
 |---|---|
-| `make layout` | every block's layout, into build/gds/ |
+| `make layout` | every block's layout and then the channel's, into build/gds/ |
+| `make picture` | the channel's floorplan, doc/channel_floorplan.png, drawn from its GDS |
 | `make signoff-pre` | signoff/channel_pre.toml, every row of the locked channel_pre.limits.toml judged on the schematics |
 | `make check-rings` | each protected group in the single hole of a closed tap ring of its type |
 | `make mc500` | signoff/channel_mc.toml, the offline Monte Carlo rows, after extraction and then on the schematics |
@@ -97,11 +98,11 @@ order, each importing only modules named before it.
 
 | folder | what |
 |---|---|
-| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), netlist.py, layout.py (group descriptions, vias, tracks, spines, labels), primitives/ (guard ring, MIM array, pair, mirror and switched-source rows), groups.py (groups drawn in their rings, one column), placement.py (groups in columns around shared channels), standalone.py (each primitive as a cell of its own), blocks/ (layout plans read from the schematics), build.py, rings.py (ring check), benches/ (post scripts) |
+| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), netlist.py, layout.py (group descriptions, vias, tracks, spines, labels), primitives/ (guard ring, MIM array, pair, mirror and switched-source rows), groups.py (groups drawn in their rings, one column), placement.py (groups in columns around shared channels), standalone.py (each primitive as a cell of its own), blocks/ (layout plans read from the schematics), routing.py (via stacks to block ports, wires on met4 and met5), channel.py (the channel's floorplan and top-level wiring), build.py, rings.py (ring check), picture.py (the floorplan picture), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
 | benches/ | ngspice decks, and conditions.sp shared by all |
 | signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), channel_mc.toml and channel_corners.toml (offline), their implementation file channel.cells.toml, the locked limits, pending |
-| doc/ | one design note per block, the comparator's layout note, the channel's current split, design_review.rst (the review table) |
+| doc/ | one design note per block and one for the channel, the comparator's layout note, the channel's current split, design_review.rst (the review table) |
 | tests/ | pytest; tests/faults/ holds the planted faults' patches |
 
 Nothing under build/ (GDS, device cache, extraction, runs) is committed.

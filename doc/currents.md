@@ -1,8 +1,8 @@
 # Channel current split
 
 The specification bounds the channel's analog supply current at 2 uA at every corner, masters
-counted. Until the channel is laid out whole, each block's bench prints its own mean supply current,
-and the project's stretch rows hold each to its share. This note adds them up. Every figure is from
+counted. Each block's bench prints its own mean supply current, and the project's stretch rows hold
+each to its share. This note adds them up. Every figure is from
 the post-extraction sign-off run P1 of 2026-12-23 (`signoff run signoff/channel.toml -j 7`, commit
 2fb2b52) unless another run is named.
 
@@ -22,7 +22,8 @@ and its target.
 
 The sum at each corner is that corner's five figures added. It is highest at ff_3v6_125, at
 1701.1 nA, 99 nA under the 1.8 uA that the blocks may take before the channel's wiring, and lowest
-at ss_3v0_m40, at 1458.8 nA. The channel's own supply bench will measure the whole.
+at ss_3v0_m40, at 1458.8 nA. The channel's own supply bench measures the whole, 1.459 to 1.811 uA
+after extraction, highest at ff_3v6_125 (channel design note, section 4, run P2).
 
 ## 2. Hand sums at tt
 

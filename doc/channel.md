@@ -1,0 +1,259 @@
+# channel: design note
+
+The channel is the whole semi-synchronous sigma-delta loop in one cell: bias, input buffer,
+integrator, comparator, sampler and references, laid out together. Each figure below names the run
+that made it (section 9).
+
+## 1. How the loop works
+
+The electrode's current enters at IIN. The input buffer holds IIN at VREF and passes the current on
+at its output. In the synchronous step (SYNC high) the integrator's input switch joins that output
+to the summing node. In the compensation step (SYNC low) the steering switch sends it to the dump at
+VCM, and the electrode stays held.
+
+The integrator holds the summing node at VCM and integrates onto its bank. Current into the
+summing node makes U, the integrator's output, fall. The comparator watches U against VCM with
+hysteresis, delta above and below at the DSEL setting. The sampler takes the comparator's decision
+at each rising edge of CLK and drives D. D steers the references. D high pushes I_ref into the
+summing node and U falls. D low draws I_ref out and U rises. RST closes the reset switch across the
+bank, so U starts at VCM, and holds D low.
+
+The bias cell turns the master current at IBIAS into the gates of the OTA, the buffer's amplifier
+and the comparator. IREF is the gate of the references' IREF diode. The buffer's bias pair mirrors
+the same gate, so full scale and the buffer's bias follow IREF together.
+
+The table below gives the nets that join the blocks inside the channel.
+
+| net | from | to |
+|---|---|---|
+| vbp, vcp, vbn | bias | input buffer, integrator |
+| vcn | bias | integrator |
+| vbnc, vbpc | bias | comparator |
+| buffer_out | input buffer OUT | integrator IIN |
+| sum | integrator SUM | references OUT |
+| out | integrator OUT | comparator VIN |
+| decision | comparator OUT | sampler IN |
+
+## 2. Pins
+
+The channel's pins are given in the table below. Every pin is labelled on metal in the top cell.
+
+| pin | direction | what |
+|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V |
+| IIN | in | the working electrode |
+| VREF | in | the electrode potential, driven from outside; the buffer holds IIN at it |
+| VCM | in | the integrator's and the comparator's reference, and the dump node |
+| IBIAS | in | the 50 nA master current, counted in the supply current |
+| IREF | in | the reference current, 31 nA at the +/-100 nA range, counted in the supply current |
+| CLK | in | the sampling clock, 4 us at the +/-100 nA range |
+| RST | in | reset: U to VCM and D low; falls while CLK is low |
+| SYNC | in | high for the synchronous step, low for compensation |
+| CAP2, CAP1, CAP0 | in | the integrating capacitor's code, 7 at the +/-100 nA range |
+| DSEL1, DSEL0 | in | the comparator's delta, code 2 (100 mV) at the +/-100 nA range |
+| D | out | the sampled decision, to the counter |
+
+## 3. Floorplan
+
+The six blocks are placed as drawn and tested alone, each cell unchanged inside, and wired at the
+top on metal 4 and metal 5. The picture below is drawn from the GDS by `make picture`
+(blueprint_cells/picture.py), with the top-level wires in blue (metal 4) and red (metal 5).
+
+![floorplan of the channel](channel_floorplan.png)
+
+The integrator stands on the right with its bank uppermost. The comparator lies on its side to the
+left of it, its input facing the integrator's output, and the sampler beside the comparator's output.
+The references run across under both, their output under the integrator's summing node, and the
+buffer and the bias cell form the bottom row. The table below gives each block's place, measured
+from the outline's lower left corner, and its size against its budget.
+
+| block | turned | origin (um) | size (um) | area (um2) | budget (um2) |
+|---|---|---|---|---|---|
+| input_buffer | no | 0.00, 0.00 | 229.37 x 51.34 | 11,776 | 5,000 |
+| bias | no | 233.37, 0.00 | 97.55 x 38.08 | 3,715 | 4,000 |
+| references | mirrored, OUT on top | 29.59, 55.34 | 301.32 x 46.12 | 13,897 | 5,000 |
+| comparator | a quarter turn | 33.86, 105.47 | 116.12 x 253.40 | 29,424 | 8,000 with the sampler |
+| sampler | mirrored | 0.00, 208.97 | 29.86 x 46.39 | 1,386 | |
+| integrator | no | 153.98, 105.47 | 165.55 x 270.13 | 44,720 | 15,000 |
+| gaps and top-level wiring | | | | 19,373 | 13,000 |
+| channel | | | 330.92 x 375.59 | 124,292 | 50,000 (stretch row) |
+
+The blocks' own outlines take 104,919 um2, twice the stretch row, so no placement of these blocks
+meets it. The MIM layers are not stacked over the active blocks yet.
+
+The top-level wires reach each block port by a via stack up from the port's metal 1 spine, and keep
+off the comparator's capacitor arrays, threshold groups and input pairs, the integrator's bank and
+input pair, the references' chains and the buffer's pass device and input pair. No other net runs
+along the spines of sum, out, buffer_out and IIN; other nets only cross them. The table below gives
+the lengths of the nets between blocks that the loop's speed depends on, and the capacitance that
+the top level adds to each after extraction.
+
+| net | top-level wire (um) | added capacitance (fF) |
+|---|---|---|
+| sum | 14.7 | 3.8, to 382.1 in all |
+| out | 45.6 | 6.2 |
+| decision | 40.7 | 4.2 |
+| buffer_out | 122.7 | 15.8 |
+
+The comparator's threshold nodes gain 0.25 and 0.01 fF. The ten pins that reach one block only
+(IIN, VREF, IBIAS, CLK, SYNC, CAP2 to CAP0, DSEL1, DSEL0) are labelled on their metal 4 pads inside
+that block's routing channels, not at the outline's edge.
+
+## 4. Supply current
+
+The supply bench, benches/supply.sp, runs the channel converting in the synchronous step at
+-100, 0 and +100 nA through the electrode model. Both master currents come from the AVDD source,
+so its mean current counts them. Each input runs 8 periods, 2 of pre-roll and 6 judged, 24
+periods a run. iavdd_ua is the largest of the three means.
+
+The table below gives the bench's figures over the 17 corners.
+
+| figure | after extraction | on the schematics |
+|---|---|---|
+| supply.iavdd_ua (supply_current, 2 uA) | 1.459 to 1.811 uA, highest at ff_3v6_125 (run P2) | 1.357 to 1.546 uA, highest at sf_3v6_125 (run P3) |
+| at tt, -100, 0 and +100 nA | 1.540, 1.538, 1.529 uA (run P2) | 1.366, 1.342, 1.419 uA (run P3) |
+
+The mean depends little on the input. Each block's always-on branches draw the same whichever way
+D steers the references, and the comparator decides twice in a cycle of the loop. What moves the
+figure is how many of those decisions fall in the six judged periods. At 0 nA the loop cycles in
+about 5 periods, at +/-100 nA in about 25. After extraction 0 nA gives the largest figure at
+ff_3v6_125, 0.22 uA above -100 nA, where each decision costs the most.
+
+After extraction iavdd_ua is 0.07 to 0.27 uA higher than on the schematics at the same corner,
+least at ss and most at 3.6 V, ff_3v6_125 the highest. Where the extra goes, between the comparator's decisions, the
+sampler's clock edges and the blocks' static branches, was not traced.
+
+The hand sum of the always-on branches, from the channel current note, is OTA 700, bias 137.5,
+references 217, buffer 177.5 and the comparator's static branches 165.5 nA, 1397.5 nA in all. The
+channel at tt and 0 nA draws 1342.1 nA on the schematics (run P3), 4.0 % below it, and 1391.7 nA
+over 12 judged periods (run S0), 0.4 % below. The figure moves by about 50 nA with the window, by
+the decisions it holds. A block missing from the channel, the smallest being the bias at 137.5 nA,
+or a current counted twice or in the wrong sense, would move it by 10 % or more.
+
+The table below sets the channel's figure beside the current split of the architecture's budget
+and the blocks' own bench figures at tt after extraction (run P1 of the channel current note).
+
+| block | target (nA) | own bench at tt (nA) |
+|---|---|---|
+| OTA | 700 | 668.4 |
+| bias, master counted | 150 | 139.5 |
+| comparator and sampler | 250 | 324.3 |
+| references, IREF counted | 160 | 236.4 |
+| input buffer | 190 | 178.4 |
+| sum | 1450 | 1547.1 |
+| the channel at tt, 0 nA | 2000, the supply_current row | 1537.7 after extraction (run P2), 1342.1 on the schematics (run P3) |
+
+After extraction the channel draws about what the blocks' own benches add up to at tt, and on the
+schematics less. The comparator bench drives its
+input through ramps at the loop's steepest slopes and decides many times a run, and each of its
+decisions costs a burst of current in the gain devices and the latch. In the channel the comparator
+decides once or twice in a cycle of the loop.
+
+## 5. Input range on the channel's own loop
+
+The range bench, benches/range.sp, now closes the loop with the channel's own comparator, sampler,
+references and buffer, with no bench part in the loop. It converts 100 and 120 nA of each sign
+through the electrode model, 1 period of pre-roll and 12 judged, and judges U against VCM +/-
+V_sw, 0.43 V, the window over which the integrator bench holds the gain. fs_na is the largest
+magnitude that stays inside with every smaller one, the lower of the two signs.
+
+The table below gives the figure and the extremes of U over the 17 corners.
+
+| figure | after extraction | on the schematics |
+|---|---|---|
+| range.fs_na (input_range, 100 nA) | 120 nA at every corner (run P2) | 120 nA at every corner (run P3) |
+| lowest U, 100 and 120 nA into IIN | 1.3182 V at ff_3v0_125 (run P2) | 1.2809 V at ff_3v0_125 (run P3) |
+| highest U, 100 and 120 nA out of IIN | 2.0592 V at ff_3v0_125 and ff_3v6_125 (run P2) | 1.9936 V at ss_3v0_m40 (run P3) |
+
+The window runs from 1.22 to 2.08 V, so the highest U after extraction stands 21 mV inside it. Near
+full scale one leg of the loop's cycle is slow. At 100 nA the references and the input differ by
+25 nA, and U takes about 20 periods to cross back. Each extreme of U follows a fast leg, and the
+first one came within 12 periods of the start at every corner, so the span is judged from the end
+of the first period. At 120 nA into IIN the slow first leg outlasts the span, and that trial reaches
+no extreme. The swing sum that sets V_sw bounds the extreme that a span does not reach.
+
+The highest U at -100 nA varies from 1.878 to 2.028 V between corners that differ only in supply
+or temperature (ff after extraction, run P2). The fast leg's overshoot past the threshold depends on
+where the crossing falls in the clock period, and the start fixes that phase differently at each
+corner.
+
+## 6. Checks on the layout
+
+drc, lvs and pex judge the channel as they judge each block. lvs flattens every block, with no
+black box, and matches 381 devices and 16 ports against this schematic (run P2). pex gives the
+netlist that the supply and range benches simulate after extraction, with 5785 fF of wiring
+capacitance (run P2).
+
+The ring check (`make check-rings`) reads the channel's GDS as well as each block's. It finds the
+five protected groups (the integrator's input pair, the references' sink and source chains, the
+buffer's pass device with its cascode, and the buffer's input pair) inside the channel, each in the
+single hole of a closed tap ring of its type.
+
+The table below gives the planted faults that guard the channel's layout beyond the blocks' own.
+
+| fault | what the patch does | caught by |
+|---|---|---|
+| ring_open_buffer | a one-grid cut through the rings of the buffer's pass device and input pair | the ring check, "ring open", in the buffer and in the channel |
+| ring_missing_buffer | those two rings left out | the ring check, "ring missing", in the buffer and in the channel |
+| channel_bias_crossed | the comparator's VBNC and VBPC wired crossed at the channel's top level | lvs of the channel |
+
+The pre-extraction run draws no layout, so channel_bias_crossed has nothing to fail there and stands
+in the pending list for that run.
+
+## 7. Bench conditions and the comparator's start
+
+The supply and range benches keep the comparator bench's simulator settings (Gear at reltol 5e-4,
+gmin and chgtol of 1e-15, trtol=1), as the comparator's threshold nodes float between refreshes.
+
+Both start the operating point with the upper threshold node th kicked up by one unit of 17 from
+VCM and the lower node tl at VCM, the state after a fall. A comparator powered up with the loop
+holds th and tl near VCM, since no kick has yet moved them. Its first crossing of each detector then
+chattered for about 2 us, drawing up to 150 uA, until U had moved 50 mV past VCM (supply bench at
+tt on the schematics, -100 nA, scratch run F0). Those two crossings cost ten times the rest of the
+run in time points. The sequencer's start phase must therefore let both detectors fire once before
+it counts, and this is an open item of the start phase.
+
+## 8. Not run, and open
+
+The items below are open or were not run.
+
+- channel_area is missed, 124,292 um2 against 50,000, and stands in the pending list. The blocks'
+  own outlines already take twice the row. The MIM layers are not stacked over the active blocks,
+  and the comparator's active part is the largest excess.
+- The channel's transients are slow. After extraction a period of the channel takes 5 to 6 s of
+  CPU time, against the 0.1 s that the budget allows, and the range and supply benches add about
+  120 CPU-minutes to CI (run P2). The budget stands in the pending list.
+- The comparator's first crossing of each detector after power-up chatters (section 7). The
+  benches start past it, and the sequencer's start phase has to let both detectors fire once.
+- RST crosses the comparator's logic core and some bias lines pass over the integrator's lower
+  amplifier groups on metal 4. Their coupling was not studied beyond the figures above.
+- The ten pins that reach one block are labelled inside the outline, not brought to its edge. A
+  chip's top level has to reach them there.
+- The supply bench judges six periods an input, less than one cycle of the loop near full scale.
+  Against twelve judged periods after three of pre-roll (run S0), iavdd_ua on the schematics moved
+  by -22.5 to +79.8 nA over the 17 corners (run P3), well inside the 0.19 uA left under the row
+  after extraction.
+- Not run: the channel under mismatch, `make mc500` and `make corners` with the channel, and a
+  conversion of more than 13 periods. The channel_bias_crossed fault was checked by `signoff
+  extract` on a patched copy (run F1), and in CI's post-extraction run.
+
+## 9. Runs
+
+- S0: `signoff sim signoff/channel_pre.toml supply --schematic -j 2`, 2026-12-23, on the supply
+  bench of commit 30613eb, which judged 12 periods an input after 3 of pre-roll: 17 runs, 25.7
+  CPU-minutes.
+- R0: `signoff sim signoff/channel_pre.toml range --schematic -j 2`, 2026-12-23, on the range bench
+  of commit 30613eb, which judged 20 periods after 5: 17 runs, 45.9 CPU-minutes. It gave 120 nA at
+  every corner, and its waveforms set the judged span of the bench as it is now.
+- F0: scratch copies of the supply bench's run folder at tt on the schematics, 2026-12-23, 30
+  periods at -100 nA, with and without the starting state of th and tl, not committed.
+- F1: `signoff extract signoff/channel.toml channel` in a copy of the project with
+  tests/faults/channel_bias_crossed.patch applied and `make layout` rebuilt, 2026-12-23: lvs failed
+  on nets vbnc and vbpc.
+- P2: `signoff run signoff/channel.toml -j 6`, 2026-12-23, on commit fc7db93: SIGNOFF OPEN,
+  2875 s wall, 231.9 CPU-minutes (13805 s user and 111 s system), run beside P3. drc, lvs and pex
+  pass for all nine cells, and all ten faults of that commit are caught.
+- P3: `signoff run signoff/channel_pre.toml -j 2`, 2026-12-23, on the same commit, beside P2:
+  SIGNOFF OPEN, 3007 s wall, 93.2 CPU-minutes (5528 s user and 66 s system).
+- The floorplan, its wire lengths and the capacitance each top-level wire adds come from the
+  layout's own build and from comparing the channel's extracted netlist with the blocks'.
