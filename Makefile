@@ -6,7 +6,7 @@ SIGNOFF   ?= signoff
 BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler references input_buffer channel
 INSTALLED := build/.installed
 
-.PHONY: layout signoff signoff-pre mc500 corners test check-rings picture study
+.PHONY: layout signoff signoff-pre mc500 corners test rtl-test check-rings picture study
 
 # Python packages of pyproject.toml
 # Installed again only when pyproject.toml changes. layout and check-rings do not depend on it,
@@ -57,6 +57,11 @@ study:
 	cp benches/conditions.sp build/
 	cd build/study && ngspice -b deck.sp
 
-# Tests
+# Tests, the Python ones and then the RTL's
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
+	$(MAKE) rtl-test
+
+# Sequencer and counter testbenches under Icarus, into build/rtl/
+rtl-test:
+	bash rtl/tests/run

@@ -1,0 +1,112 @@
+# ------------------------------------------------------------------------------------------------
+# test_rtl.py: the RTL bench runner fails on planted faults
+# ------------------------------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ================================================================================================
+# Runner on a copy of rtl/
+# ================================================================================================
+@pytest.fixture
+def copy(tmp_path):
+    """A project root holding only a copy of rtl/, so planted faults never touch the tree."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog or vvp is not on PATH")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    return tmp_path
+
+
+def run(root, *benches, path=None):
+    """Exit status and output of rtl/tests/run in root, on the named benches or all of them."""
+    env = dict(os.environ, RTL_BUILD=str(root / "build"))
+    if path is not None:
+        env["PATH"] = path
+    args = ["bash", str(root / "rtl/tests/run"), *(str(root / "rtl/tests" / b) for b in benches)]
+    done = subprocess.run(args, env=env, capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def plant(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old!r} not once in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+# ================================================================================================
+# Tests
+# ================================================================================================
+def test_unchanged_copy_passes(copy):
+    status, out = run(copy, "tb_conversion.v")
+    assert status == 0, out
+    assert "PASS tb_conversion" in out
+
+
+def test_code_one_past_expected_fails(copy):
+    plant(copy / "rtl/tests/tb_conversion.v", 'report("first",  0, 808,', 'report("first",  0, 809,')
+    status, out = run(copy, "tb_conversion.v")
+    assert status != 0
+    assert "FAIL first_code: 808, expected 809" in out
+    assert "FAIL tb_conversion" in out
+
+
+def test_sequencer_taking_decision_in_reset_fails(copy):
+    # A high decision left from reset must not make the first low a fall.
+    plant(copy / "rtl/sequencer.v", "decision_before <= 1'b0;\n                        periods ",
+          "decision_before <= decision;\n                        periods ")
+    status, out = run(copy, "tb_start.v")
+    assert status != 0
+    assert "FAIL high_in_reset_start_periods: 1, expected 5" in out
+
+
+def test_last_compensation_period_uncounted_fails(copy):
+    plant(copy / "rtl/sequencer.v", "assign count         = (phase == CONVERTING) || (phase == COMPENSATE);",
+          "assign count         = (phase == CONVERTING) || (phase == COMPENSATE && !fell);")
+    status, out = run(copy, "tb_conversion.v")
+    assert status != 0
+    assert "FAIL first_code: 809, expected 808" in out
+
+
+def test_garbled_bench_fails(copy):
+    bench = copy / "rtl/tests/tb_conversion.v"
+    bench.write_text(bench.read_text()[:2000])
+    status, out = run(copy, "tb_conversion.v")
+    assert status != 0
+    assert "FAIL tb_conversion: does not compile" in out
+
+
+def test_bench_without_verdict_fails(copy):
+    plant(copy / "rtl/tests/tb_conversion.v", "        finish_bench;\n    end", "        $finish;\n    end")
+    status, out = run(copy, "tb_conversion.v")
+    assert status != 0
+    assert "FAIL tb_conversion: exit 0" in out
+
+
+def test_missing_bench_fails(copy):
+    status, out = run(copy, "tb_nothing.v")
+    assert status != 0
+    assert "FAIL tb_nothing: does not compile" in out
+
+
+def test_missing_simulator_fails(copy, tmp_path):
+    bare = tmp_path / "bin"
+    bare.mkdir()
+    for tool in ("bash", "basename", "dirname", "mkdir", "cat", "grep"):
+        (bare / tool).symlink_to(shutil.which(tool))
+    status, out = run(copy, "tb_conversion.v", path=str(bare))
+    assert status != 0
+    assert "FAIL rtl-test: iverilog is not on PATH" in out
+
+
+def test_reset_released_with_clock_high_fails(copy):
+    plant(copy / "rtl/sequencer.v", "always @(negedge clock or posedge reset) begin\n        if (reset)\n            channel_reset",
+          "always @(posedge clock or posedge reset) begin\n        if (reset)\n            channel_reset")
+    status, out = run(copy, "tb_conversion.v")
+    assert status != 0
+    assert "FAIL tb_conversion: RST changed with CLK high" in out

@@ -12,7 +12,8 @@ SKY130 designs.
 ## 1. What it needs
 
 - Magic 8.3 with the sky130A kit under `$PDK_ROOT` (device geometry comes from the kit's generators),
-  ngspice 45, netgen, GNU make, Python 3.11 with pip.
+  ngspice 45, netgen, GNU make, Python 3.11 with pip, Icarus Verilog 12 or later (CI installs it
+  with apt when it is missing).
 - **`signoff`**, the sign-off command this project is judged by. Only a last line of
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`,
   and `SIGNOFF FAIL` or `SIGNOFF ERROR` is a failure.
@@ -35,6 +36,7 @@ The other jobs are given in the table below.
 | `make layout` | every block's layout and then the channel's, into build/gds/ |
 | `make picture` | the channel's floorplan, doc/channel_floorplan.png, drawn from its GDS |
 | `make signoff-pre` | signoff/channel_pre.toml, every row of the locked channel_pre.limits.toml judged on the schematics |
+| `make rtl-test` | the sequencer's and counter's Icarus testbenches, rtl/tests/tb_*.v, also run by `make test` |
 | `make check-rings` | each protected group in the single hole of a closed tap ring of its type |
 | `make mc500` | signoff/channel_mc.toml, the offline Monte Carlo rows, after extraction and then on the schematics |
 | `make corners` | signoff/channel_corners.toml, the offline corner rows of the conversions, both ways |
