@@ -20,9 +20,10 @@
 * (8 units); dsel_code 2 (DSEL1 high, DSEL0 low) is the comparator's 100 mV setting.
 .param cap_code = 7
 .param dsel_code = 2
-* Synchronous periods N and counter preset P of one conversion. PLANNING: sequencer not built.
-.param n_sync = 1024
-.param p_preset = 512
+* Synchronous periods N and counter preset P of one conversion, the sequencer's and the counter's
+* defaults. At I_ref 124.4 to 127.2 nA the ideal model puts +/-100 nA on codes 106 to 1174 at most.
+.param n_sync   = 664
+.param p_preset = 640
 .param t_clk = 4u
 
 * ---------------------------------------------------------------- swing window

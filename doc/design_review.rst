@@ -267,9 +267,11 @@ The table below lists every finding with its case, severity, fix and cover.
        before the N counted periods, and carry and sweep run from the sequencer with idle time
        and back-to-back conversions.
      - The reset switch is built (``integrator``, xrst_n/_p), and the range bench starts each
-       trial from it. The start phase comes with the sequencer issue, and carry and sweep run
-       by the sequencer with the conversions issue. Neither is filed yet. major_carry is on
-       the pending list.
+       trial from it. rtl/sequencer.v runs the start phase until D falls, and its Icarus benches
+       rtl/tests/tb_start.v and tb_back_to_back.v hold a start with D already changed at reset
+       and two conversions back to back equal to two single ones. blueprint_cells.model starts
+       each conversion the same way (tests/test_model.py). Carry and sweep do not run the
+       sequencer yet, and major_carry is on the pending list.
    * - S3
      - The femtoampere end cannot be reached
      - A reference above 100 nA makes an LSB far above the femtoampere end. Lowering the
@@ -334,8 +336,8 @@ The table below lists every finding with its case, severity, fix and cover.
      - The start phase puts both ends of a conversion on the same threshold. The low range
        uses CAP code 0, for a larger step per code and less kT/C noise in codes, and its bench
        runs with transient noise.
-     - Comes with issue 9 (the 50 pA reference) and later issues (the start phase and the
-       low-range bench), not filed yet.
+     - Comes with issue 9 (the 50 pA reference), the sequencer's start phase (rtl/sequencer.v,
+       rtl/tests/tb_start.v) and the low-range bench, which is not built yet.
    * - R5
      - Reference switching charge swamps a 50 pA reference
      - A minimum thick-oxide source switch moves several times a period's reference charge at

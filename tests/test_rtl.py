@@ -110,3 +110,42 @@ def test_reset_released_with_clock_high_fails(copy):
     status, out = run(copy, "tb_conversion.v")
     assert status != 0
     assert "FAIL tb_conversion: RST changed with CLK high" in out
+
+
+# ================================================================================================
+# N and P, the same in the benches' conditions and the RTL
+# ================================================================================================
+def spice_param(text, name):
+    """The value of `.param name = value` in a deck; a missing or garbled one fails."""
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 4 and words[0] == ".param" and words[1] == name and words[2] == "=":
+            assert words[3].isdigit(), f".param {name} = {words[3]} is not a whole number"
+            return int(words[3])
+    raise AssertionError(f"no .param {name} with a whole value")
+
+
+def verilog_default(text, name):
+    """The default of `parameter integer name = value`; a missing one fails."""
+    for line in text.splitlines():
+        words = line.replace("=", " = ").replace(",", " ").split()
+        if words[:3] == ["parameter", "integer", name] and words[3] == "=":
+            assert words[4].isdigit(), f"parameter {name} = {words[4]} is not a whole number"
+            return int(words[4])
+    raise AssertionError(f"no parameter {name}")
+
+
+def test_n_and_p_agree_between_conditions_and_rtl():
+    conditions = (ROOT / "benches/conditions.sp").read_text()
+    assert spice_param(conditions, "n_sync") == verilog_default((ROOT / "rtl/sequencer.v").read_text(), "PERIODS")
+    assert spice_param(conditions, "p_preset") == verilog_default((ROOT / "rtl/counter.v").read_text(), "PRESET")
+
+
+def test_a_missing_or_garbled_parameter_fails():
+    with pytest.raises(AssertionError):
+        spice_param(".param n_sync = many\n", "n_sync")
+    with pytest.raises(AssertionError):
+        spice_param(".param other = 3\n", "n_sync")
+    with pytest.raises(AssertionError):
+        verilog_default("parameter integer WIDTH = 16\n", "PRESET")
+    assert spice_param(".param n_sync   = 664\n", "n_sync") == 664

@@ -100,11 +100,12 @@ order, each importing only modules named before it.
 
 | folder | what |
 |---|---|
-| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), netlist.py, layout.py (group descriptions, vias, tracks, spines, labels), primitives/ (guard ring, MIM array, pair, mirror and switched-source rows), groups.py (groups drawn in their rings, one column), placement.py (groups in columns around shared channels), standalone.py (each primitive as a cell of its own), blocks/ (layout plans read from the schematics), routing.py (via stacks to block ports, wires on met4 and met5), channel.py (the channel's floorplan and top-level wiring), build.py, rings.py (ring check), picture.py (the floorplan picture), benches/ (post scripts) |
+| blueprint_cells/ | tech.py (layers, rules), magic.py (device geometry from Magic), netlist.py, layout.py (group descriptions, vias, tracks, spines, labels), primitives/ (guard ring, MIM array, pair, mirror and switched-source rows), groups.py (groups drawn in their rings, one column), placement.py (groups in columns around shared channels), standalone.py (each primitive as a cell of its own), blocks/ (layout plans read from the schematics), routing.py (via stacks to block ports, wires on met4 and met5), channel.py (the channel's floorplan and top-level wiring), build.py, rings.py (ring check), picture.py (the floorplan picture), model.py (the conversion model and its DNL search), benches/ (post scripts) |
 | cells/ | block schematics, SPICE, one subcircuit per cell |
+| rtl/ | sequencer.v and counter.v, behavioural Verilog, and their Icarus testbenches in rtl/tests/ |
 | benches/ | ngspice decks, and conditions.sp shared by all |
 | signoff/ | channel.toml (after extraction) and channel_pre.toml (before it), channel_mc.toml and channel_corners.toml (offline), their implementation file channel.cells.toml, the locked limits, pending |
-| doc/ | one design note per block and one for the channel, the comparator's layout note, the channel's current split, design_review.rst (the review table) |
+| doc/ | one design note per block, one for the channel and one for a conversion, the comparator's layout note, the channel's current split, design_review.rst (the review table) |
 | tests/ | pytest; tests/faults/ holds the planted faults' patches |
 
 Nothing under build/ (GDS, device cache, extraction, runs) is committed.

@@ -42,12 +42,12 @@ The channel's pins are given in the table below. Every pin is labelled on metal 
 |---|---|---|
 | AVDD, AVSS | supply | 3.0 to 3.6 V |
 | IIN | in | the working electrode |
-| VREF | in | the electrode potential, driven from outside; the buffer holds IIN at it |
+| VREF | in | the electrode potential, driven from outside, at which the buffer holds IIN |
 | VCM | in | the integrator's and the comparator's reference, and the dump node |
 | IBIAS | in | the 50 nA master current, counted in the supply current |
 | IREF | in | the reference current, 31 nA at the +/-100 nA range, counted in the supply current |
 | CLK | in | the sampling clock, 4 us at the +/-100 nA range |
-| RST | in | reset: U to VCM and D low; falls while CLK is low |
+| RST | in | reset, U to VCM and D low, released while CLK is low |
 | SYNC | in | high for the synchronous step, low for compensation |
 | CAP2, CAP1, CAP0 | in | the integrating capacitor's code, 7 at the +/-100 nA range |
 | DSEL1, DSEL0 | in | the comparator's delta, code 2 (100 mV) at the +/-100 nA range |
@@ -115,20 +115,21 @@ The table below gives the bench's figures over the 17 corners.
 
 The mean depends little on the input. Each block's always-on branches draw the same whichever way
 D steers the references, and the comparator decides twice in a cycle of the loop. What moves the
-figure is how many of those decisions fall in the six judged periods. At 0 nA the loop cycles in
-about 5 periods, at +/-100 nA in about 25. After extraction 0 nA gives the largest figure at
-ff_3v6_125, 0.22 uA above -100 nA, where each decision costs the most.
+figure is how many of those decisions fall in the six judged periods. At 0 nA both legs of the
+cycle are fast, and at +/-100 nA a cycle takes about 25 periods. After extraction 0 nA gives the
+largest figure at ff_3v6_125, 0.22 uA above -100 nA, the corner where the comparator bench's
+decisions cost the most.
 
 After extraction iavdd_ua is 0.07 to 0.27 uA higher than on the schematics at the same corner,
-least at ss and most at 3.6 V, ff_3v6_125 the highest. Where the extra goes, between the comparator's decisions, the
-sampler's clock edges and the blocks' static branches, was not traced.
+least at ss and most at 3.6 V, ff_3v6_125 the highest. Where the extra goes, between the
+comparator's decisions, the sampler's clock edges and the blocks' static branches, was not traced.
 
 The hand sum of the always-on branches, from the channel current note, is OTA 700, bias 137.5,
 references 217, buffer 177.5 and the comparator's static branches 165.5 nA, 1397.5 nA in all. The
 channel at tt and 0 nA draws 1342.1 nA on the schematics (run P3), 4.0 % below it, and 1391.7 nA
 over 12 judged periods (run S0), 0.4 % below. The figure moves by about 50 nA with the window, by
 the decisions it holds. A block missing from the channel, the smallest being the bias at 137.5 nA,
-or a current counted twice or in the wrong sense, would move it by 10 % or more.
+or a current counted twice or in the wrong sense, would move it by about 10 % or more.
 
 The table below sets the channel's figure beside the current split of the architecture's budget
 and the blocks' own bench figures at tt after extraction (run P1 of the channel current note).
@@ -187,7 +188,9 @@ capacitance (run P2).
 The ring check (`make check-rings`) reads the channel's GDS as well as each block's. It finds the
 five protected groups (the integrator's input pair, the references' sink and source chains, the
 buffer's pass device with its cascode, and the buffer's input pair) inside the channel, each in the
-single hole of a closed tap ring of its type.
+single hole of a closed tap ring of its type. With either buffer ring fault applied, the check
+fails each of the two groups in the buffer and again in the channel, 6 of 10 groups passing (run
+P2).
 
 The table below gives the planted faults that guard the channel's layout beyond the blocks' own.
 
