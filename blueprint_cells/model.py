@@ -174,15 +174,18 @@ def _reference_current(d, params):
     return np.where(d > 0, params.i_ref_pos, -params.i_ref_neg)
 
 
-def _start_phase(params, integrator):
+def _start_phase(params, integrator, edges=None):
     """x at the edge where the start phase's D falls, and the periods it took.
 
     RST leaves x = 0 with D = -1 and the comparator low. The input is steered away and the
-    references run as in compensation until D falls at an edge.
+    references run as in compensation until D falls at an edge. The decision of each edge is
+    appended to edges when it is a list.
     """
     x, d = np.array(0.0), np.array(-1)
     for periods in range(PHASE_LIMIT):
         d_new = _decide(x, d, params)
+        if edges is not None:
+            edges.append(int(d_new))
         if d > 0 and d_new < 0:
             return float(x), periods
         x = integrator.charge(x, _toggle_charge(d, d_new, params.q_rise, params.q_fall))
@@ -191,7 +194,7 @@ def _start_phase(params, integrator):
     raise ModelError(f"start phase did not end within {PHASE_LIMIT} periods")
 
 
-def _conversions(params, i_in):
+def _conversions(params, i_in, edges=None):
     """Codes and periods of conversions at each input (A), run side by side.
 
     The recursions are the paper's equations 1 and 6 on the edges of the clock:
@@ -205,15 +208,20 @@ def _conversions(params, i_in):
     edge that closes the N-th synchronous period does not end it: that period's slope holds the
     input, and ending there would widen the final threshold band by I_in T / C.
     The code is P + sum D_n + sum D*_n, the decisions at the N + M edges that open a period.
+    When edges is a list, each edge appends its decision at every input, 0 once that input's
+    conversion has ended.
     """
     inputs = np.atleast_1d(np.asarray(i_in, dtype=float))
     if not np.all(np.isfinite(inputs)):
         raise ModelError("input current is not a finite number")
     integrator = _Integrator(params)
-    x_start, start_periods = _start_phase(params, integrator)
+    start_edges = None if edges is None else []
+    x_start, start_periods = _start_phase(params, integrator, start_edges)
 
     # Synchronous step
     count = inputs.size
+    if edges is not None:
+        edges.extend(np.full(count, decision) for decision in start_edges)
     input_current = params.buffer_gain * inputs
     kick_fall = params.q_fall + params.kick_fall
     kick_rise = params.q_rise + params.kick_rise
@@ -225,6 +233,8 @@ def _conversions(params, i_in):
             d_new = _decide(x, d, params)
             x = integrator.charge(x, _toggle_charge(d, d_new, kick_rise, kick_fall))
             d = d_new
+            if edges is not None:
+                edges.append(d.copy())
         total += d
         x = integrator.period(x, input_current + _reference_current(d, params))
 
@@ -233,6 +243,8 @@ def _conversions(params, i_in):
     periods = np.full(count, start_periods + params.n_sync)
     for m in range(PHASE_LIMIT):
         d_new = _decide(x, d, params)
+        if edges is not None:
+            edges.append(np.where(active, d_new, 0))
         ended = active & (d > 0) & (d_new < 0) & (m > 0)
         active &= ~ended
         if not active.any():
@@ -258,6 +270,36 @@ def conversion_periods(params, i_in):
     """Clock periods from the release of RST to the end of compensation, at each input."""
     _, periods = _conversions(params, i_in)
     return int(periods[0]) if np.ndim(i_in) == 0 else periods
+
+
+@dataclass(frozen=True)
+class Trace:
+    """Sampled decisions of one conversion, edge by edge, and its phases."""
+    code:                 int
+    decisions:            tuple    # +1 or -1 at each edge from RST's release to the last fall
+    start_periods:        int      # edges before the start phase's fall
+    sync_periods:         int      # N
+    compensation_periods: int      # M
+    sync_first_edge:      int      # edge whose decision is D_1
+
+
+def trace(params, i_in):
+    """Decisions of the conversion at one input current into IIN (A), as the sampler takes them.
+
+    Edge 0 is the first edge after RST's release, its decision the -1 that RST leaves. The start
+    phase's fall is D_1, and the last edge is the fall that ends compensation, which is not
+    counted. The code is therefore P plus the sum of every decision from D_1 up to that fall.
+    """
+    if np.ndim(i_in) != 0:
+        raise ModelError("trace takes one input current")
+    edges = []
+    codes, periods = _conversions(params, i_in, edges)
+    decisions = tuple(int(edge[0]) for edge in edges if edge[0] != 0)
+    start = next(k for k in range(1, len(decisions)) if decisions[k - 1] > 0 and decisions[k] < 0)
+    return Trace(code=int(codes[0]), decisions=decisions, start_periods=start,
+                 sync_periods=params.n_sync,
+                 compensation_periods=int(periods[0]) - start - params.n_sync,
+                 sync_first_edge=start)
 
 
 # ------------------------------------------------------------------------------------------------

@@ -105,6 +105,7 @@ The table below gives what holds each part.
 | the model | tests/test_model.py: a code by hand with ideal parameters, swapped references and swapped thresholds against the hand count, refused parameters |
 | the DNL search | tests/test_model.py: end codes cut to 0.1 and 0.9 LSB read near zero, a code of 0.04 LSB found, 0.51 and 0.49 LSB either side of the limit, unequal widths in both orders |
 | N and P | tests/test_model.py: each of the four bounds met by N = 664, P = 640 and failed just past it (N = 651, P = 777, P = 533, N = 686) |
+| model against RTL | rtl/tests/tb_replay.v and tests/test_model_rtl.py: the ideal model's decisions at -100, -37.5, 0, +62.5 and +100 nA replayed edge by edge into the sequencer and counter, codes and phase lengths equal. One flipped decision moves the code by 2, an uncounted last fall by 1, a sequence shifted one edge moves the start phase, and a missing or garbled decision file and a missing simulator each fail |
 
 ## 6. Not built yet
 
@@ -112,8 +113,12 @@ The table below gives what holds each part.
   prints dnl_max_lsb and codes. The dnl and resolution rows stand in the pending list.
 - The carry and sweep benches, which run the sequencer on the transistor-level channel through
   ngspice's d_cosim, and the time of one post-extraction period on one core.
-- A cross-check of the model's and the counter's codes on one sequence of decisions. Both follow
-  the definition of section 2, but no test feeds one the other's decisions.
+- The model opens the synchronous step on the edge of the start phase's fall, with D_1 that fall,
+  and ends compensation on the next fall without counting it. The sequencer sees each fall one
+  edge later, so it runs the low period after the start's fall without the input, raises SYNC
+  then and counts the last fall. The two codes agree on any replayed sequence, as D_1 and the
+  last fall are both -1, and so do the phase lengths. The input's window and the buffer's kick
+  fall one period apart, which test_model_rtl.py lists as a miss.
 - The start phase ends on the first fall of D. A comparator just powered up chatters at its first
   crossing of each detector (channel design note, section 7), and the sequencer does not yet wait
   for both detectors to fire.
