@@ -127,5 +127,6 @@ The table below gives what holds each part.
 
 - M0: `python3 -m blueprint_cells.model`, with `--i-ref 124.4e-9` and `--i-ref 127.2e-9`,
   2026-12-23, on this machine.
-- `make rtl-test` and `python3 -m pytest -q tests/test_rtl.py tests/test_model.py`, 2026-12-23:
-  5 benches and 43 tests passed.
+- `make rtl-test` and `python3 -m pytest -q tests/test_model_rtl.py tests/test_model.py
+  tests/test_rtl.py`, 2026-12-23: 6 benches and 58 tests passed, with the one listed miss of
+  section 6 failing as expected.
