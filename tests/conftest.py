@@ -1,7 +1,12 @@
-"""Shared fixtures of the tests: a private device cache per session, and a Magic-less PATH."""
+# ------------------------------------------------------------------------------------------------
+# conftest.py: fixtures shared by the tests
+# ------------------------------------------------------------------------------------------------
 import shutil
+from pathlib import Path
 
 import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -19,3 +24,12 @@ def no_magic(monkeypatch):
     """Magic missing from PATH for the generators."""
     real = shutil.which
     monkeypatch.setattr("blueprint_cells.magic.shutil.which", lambda name, *a, **k: None if name == "magic" else real(name, *a, **k))
+
+
+@pytest.fixture
+def copy(tmp_path):
+    """A project root holding only a copy of rtl/, so planted faults never touch the tree."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog or vvp is not on PATH")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    return tmp_path

@@ -43,15 +43,6 @@ def decision_text(runs, inputs_pa=INPUTS_PA):
 # ================================================================================================
 # RTL side
 # ================================================================================================
-@pytest.fixture
-def copy(tmp_path):
-    """A project root holding only a copy of rtl/, so planted faults never touch the tree."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog or vvp is not on PATH")
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    return tmp_path
-
-
 def replay(root, text, path=None):
     """Exit status, output and per-conversion figures of tb_replay on the given file text."""
     target = root / "rtl/tests/tb_replay.decisions"

@@ -14,15 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # ================================================================================================
 # Runner on a copy of rtl/
 # ================================================================================================
-@pytest.fixture
-def copy(tmp_path):
-    """A project root holding only a copy of rtl/, so planted faults never touch the tree."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog or vvp is not on PATH")
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    return tmp_path
-
-
 def run(root, *benches, path=None):
     """Exit status and output of rtl/tests/run in root, on the named benches or all of them."""
     env = dict(os.environ, RTL_BUILD=str(root / "build"))
