@@ -50,44 +50,47 @@ CI runs `make test`, `make layout` and both sign-off runs, the post-extraction r
 time, and the whole run's CPU time closes the log. The specification gives CI 60 minutes on two
 cores, 120 CPU-minutes in all.
 
-The table below gives each bench's cost in the clean-clone run at commit 251c7ce on seven cores
-(run T9): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
+The table below gives each bench's cost in the clean-clone run at commit 0c1a0f8 on seven cores
+(run T12): its runs, the seconds one run took, after and before extraction, its CPU-minutes, and its
 row in the architecture's time budget. A run's seconds are its wall time with seven runs at once,
 from the file times of its run folder.
 
 | bench | runs, post / pre | seconds a run, post / pre | CPU-minutes, post / pre | budget row, post |
 |---|---|---|---|---|
-| comparator | 57 / 17 | 57.1 / 31.4 | 54.2 / 8.9 | 7.5 |
-| range | 17 / 17 | 101.0 / 72.5 | 28.6 / 20.5 | 4 |
-| references | 217 / 217 | 2.1 / 1.6 | 7.7 / 5.8 | 14.5 |
-| buffer | 17 / 17 | 23.5 / 15.1 | 6.7 / 4.3 | 3.5 |
-| integrator | 17 / 17 | 11.7 / 7.5 | 3.3 / 2.1 | 1.5 |
-| fault hysteresis_short_delta | 17 / none | 61.6 / none | 17.5 / none | part of 4 |
+| range, the channel's own loop | 17 / 17 | 217.9 / 89.2 | 61.7 / 25.3 | 4 |
+| comparator | 57 / 17 | 56.2 / 23.6 | 53.4 / 6.7 | 7.5 |
+| supply, the channel | 17 / 17 | 141.5 / 68.5 | 40.1 / 19.4 | 2.5 |
+| references | 217 / 217 | 2.8 / 1.3 | 10.0 / 4.5 | 14.5 |
+| buffer | 17 / 17 | 23.9 / 14.4 | 6.8 / 4.1 | 3.5 |
+| integrator | 17 / 17 | 13.7 / 6.1 | 3.9 / 1.7 | 1.5 |
+| fault hysteresis_short_delta | 17 / none | 44.9 / none | 12.7 / none | part of 4 |
+| fault gain_cascode_short | 17 / 17 | 13.0 / 11.0 | 3.7 / 3.1 | part of 4 |
 
 The runs as a whole are given in the next table.
 
 | run | wall | CPU-minutes, user and system |
 |---|---|---|
-| post-extraction sign-off, seven cores (T9) | 23 min 33 s | 113.2 |
-| pre-extraction sign-off, seven cores (T9) | 12 min 8 s | 49.7 |
-| whole `.ci/run`, seven cores (T9) | 37 min 21 s | 164.6 |
+| post-extraction sign-off, seven cores (T12) | 32 min 33 s | 187.1 |
+| pre-extraction sign-off, seven cores (T12) | 15 min 5 s | 72.0 |
+| whole `.ci/run`, seven cores (T12) | 50 min 3 s | 261.5 |
 
-The whole run takes 165 CPU-minutes against the 120 of the specification, and CI misses its budget,
-though by less than the 240 of the earlier run T6 at commit 422cd8b. The comparator bench fell from
-137.9 to 54.2 CPU-minutes after extraction: three of its four search samplers are now event-domain
-flip-flops, it integrates with Gear at reltol 5e-4, and each run goes on only while it keeps to a
-schedule of time points (comparator design note, section 6). The fault hysteresis_short_delta, new
-in this run, adds 17.5, each of its runs stopping at its first block of 3000 points while the
-comparator oscillates. The range bench through the buffer stays the next largest. The machine ran
-the same work about 2.5 times slower than in the earlier two-core run T3 (41 min 51 s and 80.7
-CPU-minutes at commit 7bf980f), and the budget stands in signoff/pending. A mismatch sample of the
-references bench stops after its operating points, since only mismatch_pct is judged there.
+The whole run takes 262 CPU-minutes against the 120 of the specification, and CI misses its budget
+by more than twice. The channel's own transients cost most of it. After extraction one period of
+the channel takes 4 to 6 s of CPU time against the 0.1 s the budget assumes, so the range bench,
+now on the channel's loop, and the new supply bench take 101.8 CPU-minutes between them after
+extraction and 44.7 before, though each runs fewer periods than its budget row (channel design
+note, sections 4 and 5). The comparator bench integrates with Gear at reltol 5e-4 and goes on only
+while it keeps to a schedule of time points (comparator design note, section 6). The budget stands
+in signoff/pending. A mismatch sample of the references bench stops after its operating points,
+since only mismatch_pct is judged there. Icarus's testbenches under `make test` take seconds.
 
 - T3: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-22, with
   other work on the machine's other cores.
 - T6: `CI=true HOME=$(mktemp -d) taskset -c 1-7 bash .ci/run` on a clean clone of 422cd8b, 2026-12-22.
 - T9: the same command on a clean clone of 251c7ce, 2026-12-23, exit 0, both sign-off runs SIGNOFF
   OPEN.
+- T12: the same command on a clean clone of 0c1a0f8, 2026-12-23, exit 0, both sign-off runs SIGNOFF
+  OPEN, all 11 faults caught after extraction.
 
 `make mc500` and `make corners` run nothing that CI runs. Their rows that can't be met yet (the
 conversions are not built) stand in signoff/pending. The Monte Carlo results note holds the tables

@@ -223,9 +223,9 @@ The items below are open or were not run.
 - channel_area is missed, 124,292 um2 against 50,000, and stands in the pending list. The blocks'
   own outlines already take twice the row. The MIM layers are not stacked over the active blocks,
   and the comparator's active part is the largest excess.
-- The channel's transients are slow. After extraction a period of the channel takes 5 to 6 s of
-  CPU time, against the 0.1 s that the budget allows, and the range and supply benches add about
-  120 CPU-minutes to CI (run P2). The budget stands in the pending list.
+- The channel's transients are slow. After extraction a period of the channel takes 4 to 6 s of
+  CPU time, against the 0.1 s that the budget allows, and the range and supply benches take 146.5
+  CPU-minutes of CI's two runs (README, section 3, run T12). The budget stands in the pending list.
 - The comparator's first crossing of each detector after power-up chatters (section 7). The
   benches start past it, and the sequencer's start phase has to let both detectors fire once.
 - RST crosses the comparator's logic core and some bias lines pass over the integrator's lower
