@@ -413,7 +413,7 @@ cover it brings.
 
    * - issue or work
      - rows
-   * - sequencer, counter and model, not filed yet
+   * - issue 17, sequencer, counter and model (RTL and model built, the dnl bench not yet)
      - O2, O5 / L4, the start phase of S2, R4 and C2, the model's part of L2, R5 and C1
    * - transistor-level conversions, not filed yet
      - O2, the carried charge of L1, S2, C2, the low range of S3, R4, R5 and C3

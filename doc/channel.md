@@ -238,7 +238,7 @@ The items below are open or were not run.
   after extraction.
 - Not run: the channel under mismatch, `make mc500` and `make corners` with the channel, and a
   conversion of more than 13 periods. The channel_bias_crossed fault was checked by `signoff
-  extract` on a patched copy (run F1), and in CI's post-extraction run.
+  extract` on a patched copy (run F1), and in CI's post-extraction run (README, section 3, run T12).
 
 ## 9. Runs
 
