@@ -102,7 +102,7 @@ The table below gives what holds each part.
 |---|---|
 | sequencer and counter | rtl/tests/tb_*.v under `make rtl-test`: scripted conversions against hand counts, a start with D changed at reset, D stuck high, low and undriven, back-to-back conversions, two daisy-chained counters shifted out |
 | the RTL benches' runner | tests/test_rtl.py: a wrong expected code, a sequencer that counts D in reset, an uncounted last compensation period, RST released while CLK is high, a garbled, silent or missing bench and a missing simulator each fail |
-| the model | tests/test_model.py: a code by hand with ideal parameters, swapped references and swapped thresholds against the hand count, refused parameters |
+| the model | tests/test_model.py: a code with ideal parameters against the count worked out in the test, swapped references and swapped thresholds against that count, refused parameters |
 | the DNL search | tests/test_model.py: end codes cut to 0.1 and 0.9 LSB read near zero, a code of 0.04 LSB found, 0.51 and 0.49 LSB either side of the limit, unequal widths in both orders |
 | N and P | tests/test_model.py: each of the four bounds met by N = 664, P = 640 and failed just past it (N = 651, P = 777, P = 533, N = 686) |
 | model against RTL | rtl/tests/tb_replay.v and tests/test_model_rtl.py: the ideal model's decisions at -100, -37.5, 0, +62.5 and +100 nA replayed edge by edge into the sequencer and counter, codes and phase lengths equal. One flipped decision moves the code by 2, an uncounted last fall by 1, a sequence shifted one edge moves the start phase, and a missing or garbled decision file and a missing simulator each fail |
