@@ -6,7 +6,7 @@ SIGNOFF   ?= signoff
 BLOCKS    := bias integrator_ota cap_bank integrator comparator sampler references input_buffer channel
 INSTALLED := build/.installed
 
-.PHONY: layout signoff signoff-pre mc500 corners test rtl-test check-rings picture study
+.PHONY: layout cosim signoff signoff-pre mc500 corners test rtl-test check-rings picture study
 
 # Python packages of pyproject.toml
 # Installed again only when pyproject.toml changes. layout and check-rings do not depend on it,
@@ -21,21 +21,28 @@ $(INSTALLED): pyproject.toml
 layout:
 	$(PYTHON) -m blueprint_cells.build $(BLOCKS)
 
+# Sequencer top for the start bench's co-simulation, into build/rtl/
+cosim: build/rtl/channel_control.vvp
+
+build/rtl/channel_control.vvp: rtl/cosim/channel_control.v rtl/sequencer.v
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
 # Main job, the layouts and then the post-extraction sign-off
-signoff: $(INSTALLED) layout
+signoff: $(INSTALLED) layout cosim
 	$(SIGNOFF) run signoff/channel.toml
 
 # Pre-extraction sign-off, every row judged on the schematics
-signoff-pre: $(INSTALLED)
+signoff-pre: $(INSTALLED) cosim
 	$(SIGNOFF) run signoff/channel_pre.toml
 
 # Offline Monte Carlo, 500 samples, after extraction and then on the schematics
-mc500: $(INSTALLED) layout
+mc500: $(INSTALLED) layout cosim
 	$(SIGNOFF) run signoff/channel_mc.toml
 	$(SIGNOFF) run signoff/channel_mc.toml -D variant=pre -D layout=
 
 # Offline conversions at every corner, after extraction and then on the schematics
-corners: $(INSTALLED) layout
+corners: $(INSTALLED) layout cosim
 	$(SIGNOFF) run signoff/channel_corners.toml
 	$(SIGNOFF) run signoff/channel_corners.toml -D variant=pre -D layout=
 
