@@ -12,14 +12,13 @@
 .param iin_na = -100
 
 * Periods of the run, a count not a time
-* Power-on and 4 periods of reset, the start phase until D falls, then the synchronous periods. The
-* post script judges the whole periods with SYNC high and fails below 60 of them.
+* SYNC rose 11 and 12 periods into the run at fs_3v0_125, after the power-on, the reset and the
+* start, so 80 left 68 and 67 synchronous periods. The post script fails below 60.
 .param n_periods = 80
-.csparam iin_c    = {iin_na}
-.csparam vdd_c    = {vdd}
-.csparam vcm_c    = {vcm}
-.csparam tclk_c   = {t_clk}
-.csparam nrun_c   = {n_periods}
+.csparam iin_c  = {iin_na}
+.csparam vdd_c  = {vdd}
+.csparam tclk_c = {t_clk}
+.csparam nrun_c = {n_periods}
 
 * ---------------------------------------------------------------- circuit
 * Both master currents come from AVDD, so the AVDD source carries them.

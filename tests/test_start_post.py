@@ -96,7 +96,8 @@ def write_run(folder, run_periods, sync_period, flips, iavdd_ua, **options):
 # Each case: run periods, SYNC's period, flips (period, phase, rising, mV), mean current in uA, options.
 # settled has two flips and a large current before SYNC rises, and three flips in period 40, of which D
 # follows one. inside runs exactly 60 periods; short and sync_falls leave 59.
-SETTLED_FLIPS = [(5, 0.5, True, 20.0), (6, 0.5, False, 150.0), (12, 0.3, True, 100.0), (15, 0.6, False, 98.5), (21, 0.2, True, 101.5),
+SETTLED_FLIPS = [(5, 0.5, True, 20.0), (6, 0.5, False, 150.0),
+                 (12, 0.3, True, 100.0), (15, 0.6, False, 98.5), (21, 0.2, True, 101.5),
                  (40, 0.1, False, 97.0), (40, 0.4, True, 95.0), (40, 0.7, False, 103.0), (55, 0.5, True, 99.0)]
 RUNS = {
     "settled":       (70, 8, SETTLED_FLIPS, 1.5, {}),

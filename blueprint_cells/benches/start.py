@@ -4,7 +4,7 @@
 """The deck (benches/start.sp) writes into its run folder a manifest, start_run.txt:
     vdd 3
     t_clk 4e-06
-    run_periods 85                    length of the transient in periods
+    run_periods 80                    length of the transient in periods
     iin_na -100                       the run's current into IIN
     columns time decision u vcm sync clk d i_vdd
     waveform start_wave.txt           wrdata with one time column, then the columns above in order
@@ -15,7 +15,7 @@ rising flip of the comparator's output (delta_pos_mv) and VCM - U at every falli
 (delta_neg_mv), each flip placed where the output crosses mid-supply. A flip is counted only once
 the output has left the band between LOW and HIGH of the supply, so a glitch that turns back inside
 it is no flip. D follows one flip of a clock period with an odd count and none of a period with an
-even count, and the rest are counted as unfollowed_flips.
+even count, and the rest are counted as unfollowed_flips; d_flips counts D's own changes in the span.
 Anything missing, garbled or undecided is an error (exit 1), never a figure: a span of fewer than
 MIN_PERIODS periods, SYNC never rising, or a sense of flip that never occurs in the span.
 """

@@ -37,6 +37,7 @@ The other jobs are given in the table below.
 | `make picture` | the channel's floorplan, doc/channel_floorplan.png, drawn from its GDS |
 | `make signoff-pre` | signoff/channel_pre.toml, every row of the locked channel_pre.limits.toml judged on the schematics |
 | `make rtl-test` | the sequencer's and counter's Icarus testbenches, rtl/tests/tb_*.v, also run by `make test` |
+| `make cosim` | the sequencer's top for the start bench's co-simulation, build/rtl/channel_control.vvp, also built by the sign-off jobs |
 | `make check-rings` | each protected group in the single hole of a closed tap ring of its type |
 | `make mc500` | signoff/channel_mc.toml, the offline Monte Carlo rows, after extraction and then on the schematics |
 | `make corners` | signoff/channel_corners.toml, the offline corner rows of the conversions, both ways |
@@ -45,7 +46,7 @@ The other jobs are given in the table below.
 
 ## 3. Tests and sign-off
 
-CI runs `make test`, `make layout` and both sign-off runs, the post-extraction run
+CI runs `make test`, `make layout`, `make cosim` and both sign-off runs, the post-extraction run
 (signoff/channel.toml) and the pre-extraction run (signoff/channel_pre.toml). Each prints its CPU
 time, and the whole run's CPU time closes the log. The specification gives CI 60 minutes on two
 cores, 120 CPU-minutes in all.
@@ -73,6 +74,10 @@ The runs as a whole are given in the next table.
 | post-extraction sign-off, seven cores (T12) | 32 min 33 s | 187.1 |
 | pre-extraction sign-off, seven cores (T12) | 15 min 5 s | 72.0 |
 | whole `.ci/run`, seven cores (T12) | 50 min 3 s | 261.5 |
+
+The start bench came after run T12 and is in neither table. Its two runs at fs_3v0_125 took 46.5
+CPU-minutes after extraction and 88.4 on the schematics, on the design of a32d19e, whose comparator
+flips 83 to 1395 times a run. Each figure is one `signoff sim` of both runs, with the extraction.
 
 The whole run takes 262 CPU-minutes against the 120 of the specification, and CI misses its budget
 by more than twice. The channel's own transients cost most of it. After extraction one period of
