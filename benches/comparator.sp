@@ -118,9 +118,10 @@ vstat vin vcm pwl(0 {v_edge - vcm} 2u {vdd - v_edge - vcm} 4u {v_edge - vcm} 6u 
 * DSEL from conditions (bit k of dsel_code): 2 is DSEL1 high, DSEL0 low, the 100 mV setting.
 vdsel0 dsel0 0 {vdd*(floor(dsel_code) - 2*floor(dsel_code/2))}
 vdsel1 dsel1 0 {vdd*(floor(dsel_code/2) - 2*floor(dsel_code/4))}
-xdut avdd 0 vin vcm out dsel0 dsel1 vbnc vbpc comparator
+xdut avdd 0 vin vcm out dsel0 dsel1 vbnc vbpc rst comparator
 
 * The loop's own sampler, the only load on OUT. Its CLK stays low, the master following OUT.
+* RST resets the comparator and the sampler for the first quarter period.
 vrst  rst  0 pwl(0 {vdd} {t_clk/4} {vdd} {t_clk/4 + 10n} 0)
 vclk0 clk0 0 0
 xsmp avdd_bank 0 out clk0 rst d0 sampler

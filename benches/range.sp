@@ -41,17 +41,12 @@ vdsel0 dsel0 0 {vdd*(floor(dsel_code) - 2*floor(dsel_code/2))}
 vdsel1 dsel1 0 {vdd*(floor(dsel_code/2) - 2*floor(dsel_code/4))}
 
 * Clock and start
-* RST high (U_0 = VCM, D_0 = -1) and SYNC low (the buffer's output steered to VCM, the electrode in
-* its DC steady state) until 2 us, while CLK is low. The synchronous step then runs to the end.
+* RST high (U_0 = VCM, D_0 = -1, both threshold nodes on VCM) and SYNC low (the buffer's output
+* steered to VCM, the electrode in its DC steady state) until 2 us, while CLK is low. The synchronous
+* step then runs to the end.
 vclk  clk  0 pulse(0 {vdd} {t_clk} 1n 1n {t_clk/2 - 1n} {t_clk})
 vrst  rst  0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vsync sync 0 pwl(0 0 2u 0 2.01u {vdd})
-
-* Threshold nodes as armed
-* A powered-up comparator holds th and tl near VCM until each detector has fired once, and the first
-* crossing of each then chattered for about 2 us, at ten times the cost of the rest of a trial. The
-* operating point therefore starts th kicked up by one unit of 17, as after a fall.
-.ic v(xdut.xcomparator.th)={vcm + vcm/17} v(xdut.xcomparator.tl)={vcm}
 
 * Electrode
 * The solution side is driven so that the DC current into IIN is the trial's (the control block sets

@@ -13,7 +13,7 @@ xbuffer  AVDD AVSS IIN VREF buffer_out IREF vbp vbn vcp                     inpu
 xintegrator AVDD AVSS buffer_out VCM sum out SYNC RST CAP0 CAP1 CAP2 vbp vcp vcn vbn integrator
 
 * Hysteretic comparator on U, sampled at CLK
-xcomparator AVDD AVSS out VCM decision DSEL0 DSEL1 vbnc vbpc                comparator
+xcomparator AVDD AVSS out VCM decision DSEL0 DSEL1 vbnc vbpc RST            comparator
 xsampler AVDD AVSS decision CLK RST D                                       sampler
 
 * References into the summing node, steered by D

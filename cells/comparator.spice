@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * comparator: hysteretic comparator, delta from a capacitor ratio
 * ------------------------------------------------------------------------------------------------
-.subckt comparator AVDD AVSS VIN VCM OUT DSEL0 DSEL1 VBNC VBPC
+.subckt comparator AVDD AVSS VIN VCM OUT DSEL0 DSEL1 VBNC VBPC RST
 
 * ---------------------------------------------------------------- upper detector, VIN against th
 * The clamp holds xu a little above the gain stage's trip, so xu swings about 0.2 V, not a volt,
@@ -38,6 +38,13 @@ xcg_gain      rs   rs    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5 m=1
 xcg_clamp     vcl  vcl   rs  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=10
 xcg_sink      vcl  VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  m=1
 
+* ---------------------------------------------------------------- reset
+* While RST is high the latch holds OUT low, qr holds th on VCM with its kick plate down, and dl
+* holds d high, so the upper detector is off and tl is on VCM too. On release th is kicked as after a
+* fall, and d enables the upper detector one delay later, when th has settled.
+xinvr_p       rst_b RST  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xinvr_n       rst_b RST  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+
 * ---------------------------------------------------------------- set-reset latch
 * Each detector is heard only while d says its threshold is the live one, so a detector that
 * is still settling after a flip can't flip the latch back. The gates that take zu and zd pull up
@@ -58,14 +65,18 @@ xq_na         q    sb    qn  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xq_nb         qn   qb    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xqb_pa        qb   rb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xqb_pb        qb   q     AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_pc        qb   rst_b AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xqb_na        qb   rb    qbn AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xqb_nb        qbn  q     AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_nb        qbn  q     qbm AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xqb_nc        qbm  rst_b AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- output
 xout_p        OUT  qb    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xout_n        OUT  qb    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xoutb_p       qr   OUT   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xoutb_p       qr   OUT   qrp  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xoutb_pr      qrp  RST   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xoutb_n       qr   OUT   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xoutb_nr      qr   RST   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- threshold refresh
 * Driven from OUT and qr, one and two gates after the latch. q and qb finish their swing while the
@@ -87,7 +98,9 @@ xlimit_dn_p   tl   VCM   VCM  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   m=1
 * The starved stage slews dl; the long devices of dn keep the crowbar under 1 uA while dl passes.
 xdelay_sp     ds   VBPC  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   m=1
 xdelay_p      dl   qb    ds  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xdelay_n      dl   qb    dt  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xdelay_pr     dl   rst_b ds  AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xdelay_n      dl   qb    dm  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xdelay_nr     dm   rst_b dt  AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xdelay_sn     dt   VBNC  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   m=1
 xslow_p       dn   dl    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   m=1
 xslow_n       dn   dl    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   m=1
@@ -103,23 +116,25 @@ xinv1_p       ds1b DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xinv1_n       ds1b DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- kick selects
-* gu is low (ku to VCM) while db and DSEL1 are high. hd is high (kd to AVSS) while d and DSEL1 are.
-* The 10 mV pair (gj, hj) does the same from DSEL0.
-xselu_pa      gu   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+* gu is low (ku to VCM) while qr and DSEL1 are high. hd is high (kd to AVSS) while qr is low and DSEL1
+* high. The 10 mV pair (gj, hj) does the same from DSEL0.
+* The selects take qr, the refresh's own gate, not d: a plate that followed d lagged its node's release
+* by the delay, and two flips inside it left a kick reversed or missing.
+xselu_pa      gu   qr    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xselu_pb      gu   DSEL1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xselu_na      gu   db    gun AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselu_na      gu   qr    gun AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xselu_nb      gun  DSEL1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xseld_pa      hdp  db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseld_pa      hdp  qr    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xseld_pb      hd   ds1b  hdp AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xseld_na      hd   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseld_na      hd   qr    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xseld_nb      hd   ds1b  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xselju_pa     gj   db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselju_pa     gj   qr    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xselju_pb     gj   DSEL0 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xselju_na     gj   db    gjn AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xselju_na     gj   qr    gjn AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xselju_nb     gjn  DSEL0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xseljd_pa     hjp  db    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseljd_pa     hjp  qr    AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xseljd_pb     hj   ds0b  hjp AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1
-xseljd_na     hj   db    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+xseljd_na     hj   qr    AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 xseljd_nb     hj   ds0b  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 
 * ---------------------------------------------------------------- kick drivers

@@ -159,7 +159,7 @@ def never_drawn(*args, **kwargs):
 
 @pytest.mark.parametrize("old,new,says", [
     (".subckt channel AVDD", ".subckt channel SPARE AVDD", "ports with no wire: SPARE"),
-    ("vbnc vbpc                comparator", "vbnc vbpc                nosuchblock", "no block with a layout"),
+    ("vbnc vbpc RST            comparator", "vbnc vbpc RST            nosuchblock", "no block with a layout"),
     ("decision CLK RST D", "sampled CLK RST D", "one block port"),
     ("decision CLK RST D", "decision CLK RST", "gives 5 nets"),
     ("xsampler", "xbias", "instance xbias twice"),

@@ -56,7 +56,7 @@ def plan(sch):
             group(f"{side}_set_p", [logic(sch, f"x{side}sp", [gate_p, starve_p], (gain,))]),
         ]
 
-    # Every other device gated by d or db, with the stages that drive d and db
+    # The delta selects and every other device gated by d or db, with the stages that drive d and db
     groups += [
         group("hub_p", [logic(sch, "xhp", ["xinvd_p", "xsharp_p", "xreset_pb", "xset_pb",
                                            "xselu_pa", "xseld_pa", "xselju_pa", "xseljd_pa"])]),
@@ -64,12 +64,14 @@ def plan(sch):
                                            "xselu_na", "xseld_na", "xselju_na", "xseljd_na"])]),
     ]
 
-    # Latch and output; the delay stage in a pair of groups of its own
+    # Latch, output and reset; the delay stage in a pair of groups of its own
     groups += [
-        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xout_n", "xoutb_n"])]),
-        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xout_p", "xoutb_p"])]),
-        group("delay_n", [logic(sch, "xdln", ["xslow_n", "xdelay_n", "xdelay_sn"], ("dl",))]),
-        group("delay_p", [logic(sch, "xdlp", ["xslow_p", "xdelay_p", "xdelay_sp"], ("dl",))]),
+        group("latch_n", [logic(sch, "xln", ["xq_na", "xq_nb", "xqb_na", "xqb_nb", "xqb_nc", "xout_n",
+                                             "xoutb_n", "xoutb_nr", "xinvr_n"])]),
+        group("latch_p", [logic(sch, "xlp", ["xq_pa", "xq_pb", "xqb_pa", "xqb_pb", "xqb_pc", "xout_p",
+                                             "xoutb_p", "xoutb_pr", "xinvr_p"])]),
+        group("delay_n", [logic(sch, "xdln", ["xslow_n", "xdelay_n", "xdelay_nr", "xdelay_sn"], ("dl",))]),
+        group("delay_p", [logic(sch, "xdlp", ["xslow_p", "xdelay_p", "xdelay_pr", "xdelay_sp"], ("dl",))]),
     ]
 
     # Refresh and limit devices of each threshold node, beside its own capacitors

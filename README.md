@@ -75,9 +75,9 @@ The runs as a whole are given in the next table.
 | pre-extraction sign-off, seven cores (T12) | 15 min 5 s | 72.0 |
 | whole `.ci/run`, seven cores (T12) | 50 min 3 s | 261.5 |
 
-The start bench came after run T12 and is in neither table. Its two runs at fs_3v0_125 took 46.5
-CPU-minutes after extraction and 88.4 on the schematics, on the design of a32d19e, whose comparator
-flips 83 to 1395 times a run. Each figure is one `signoff sim` of both runs, with the extraction.
+The start bench came after run T12 and is in neither table. Its two runs at fs_3v0_125 took 243 s
+a run after extraction and 181 s on the schematics, about 8.1 and 6.0 CPU-minutes, from the file
+times of runs P4 and P5 of the channel design note, with other runs beside them.
 
 The whole run takes 262 CPU-minutes against the 120 of the specification, and CI misses its budget
 by more than twice. The channel's own transients cost most of it. After extraction one period of

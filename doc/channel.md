@@ -16,7 +16,7 @@ summing node makes U, the integrator's output, fall. The comparator watches U ag
 hysteresis, delta above and below at the DSEL setting. The sampler takes the comparator's decision
 at each rising edge of CLK and drives D. D steers the references. D high pushes I_ref into the
 summing node and U falls. D low draws I_ref out and U rises. RST closes the reset switch across the
-bank, so U starts at VCM, and holds D low.
+bank, so U starts at VCM, holds D low and holds both of the comparator's threshold nodes on VCM.
 
 The bias cell turns the master current at IBIAS into the gates of the OTA, the buffer's amplifier
 and the comparator. IREF is the gate of the references' IREF diode. The buffer's bias pair mirrors
@@ -33,6 +33,7 @@ The table below gives the nets that join the blocks inside the channel.
 | sum | integrator SUM | references OUT |
 | out | integrator OUT | comparator VIN |
 | decision | comparator OUT | sampler IN |
+| RST | the channel's pin | integrator, comparator and sampler |
 
 ## 2. Pins
 
@@ -47,7 +48,7 @@ The channel's pins are given in the table below. Every pin is labelled on metal 
 | IBIAS | in | the 50 nA master current, counted in the supply current |
 | IREF | in | the reference current, 31 nA at the +/-100 nA range, counted in the supply current |
 | CLK | in | the sampling clock, 4 us at the +/-100 nA range |
-| RST | in | reset, U to VCM and D low, released while CLK is low |
+| RST | in | reset, U to VCM, D low and the comparator's thresholds on VCM, released while CLK is low |
 | SYNC | in | high for the synchronous step, low for compensation |
 | CAP2, CAP1, CAP0 | in | the integrating capacitor's code, 7 at the +/-100 nA range |
 | DSEL1, DSEL0 | in | the comparator's delta, code 2 (100 mV) at the +/-100 nA range |
@@ -72,13 +73,13 @@ from the outline's lower left corner, and its size against its budget.
 | input_buffer | no | 0.00, 0.00 | 229.37 x 51.34 | 11,776 | 5,000 |
 | bias | no | 233.37, 0.00 | 97.55 x 38.08 | 3,715 | 4,000 |
 | references | mirrored, OUT on top | 29.59, 55.34 | 301.32 x 46.12 | 13,897 | 5,000 |
-| comparator | a quarter turn | 33.86, 105.47 | 116.12 x 253.40 | 29,424 | 8,000 with the sampler |
+| comparator | a quarter turn | 33.86, 105.47 | 116.12 x 254.29 | 29,528 | 8,000 with the sampler |
 | sampler | mirrored | 0.00, 208.97 | 29.86 x 46.39 | 1,386 | |
 | integrator | no | 153.98, 105.47 | 165.55 x 270.13 | 44,720 | 15,000 |
-| gaps and top-level wiring | | | | 19,373 | 13,000 |
+| gaps and top-level wiring | | | | 19,269 | 13,000 |
 | channel | | | 330.92 x 375.59 | 124,292 | 50,000 (stretch row) |
 
-The blocks' own outlines take 104,919 um2, twice the stretch row, so no placement of these blocks
+The blocks' own outlines take 105,023 um2, twice the stretch row, so no placement of these blocks
 meets it. The MIM layers are not stacked over the active blocks yet.
 
 The top-level wires reach each block port by a via stack up from the port's metal 1 spine, and keep
@@ -90,12 +91,12 @@ the top level adds to each after extraction.
 
 | net | top-level wire (um) | added capacitance (fF) |
 |---|---|---|
-| sum | 14.7 | 3.8, to 382.1 in all |
-| out | 45.6 | 6.2 |
-| decision | 40.7 | 4.2 |
+| sum | 14.7 | 3.8, to 381.9 in all |
+| out | 44.1 | 6.6 |
+| decision | 35.6 | 4.3 |
 | buffer_out | 122.7 | 15.8 |
 
-The comparator's threshold nodes gain 0.25 and 0.01 fF. The ten pins that reach one block only
+The comparator's threshold nodes gain 0.19 and 0.02 fF. The ten pins that reach one block only
 (IIN, VREF, IBIAS, CLK, SYNC, CAP2 to CAP0, DSEL1, DSEL0) are labelled on their metal 4 pads inside
 that block's routing channels, not at the outline's edge.
 
@@ -110,23 +111,23 @@ The table below gives the bench's figures over the 17 corners.
 
 | figure | after extraction | on the schematics |
 |---|---|---|
-| supply.iavdd_ua (supply_current, 2 uA) | 1.459 to 1.811 uA, highest at ff_3v6_125 (run P2) | 1.357 to 1.546 uA, highest at sf_3v6_125 (run P3) |
-| at tt, -100, 0 and +100 nA | 1.540, 1.538, 1.529 uA (run P2) | 1.366, 1.342, 1.419 uA (run P3) |
+| supply.iavdd_ua (supply_current, 2 uA) | 1.464 to 1.853 uA, highest at ff_3v6_125 (run P4) | 1.357 to 1.552 uA, highest at sf_3v6_125 (run P5) |
+| at tt, -100, 0 and +100 nA | 1.549, 1.555, 1.539 uA (run P4) | 1.366, 1.355, 1.420 uA (run P5) |
 
 The mean depends little on the input. Each block's always-on branches draw the same whichever way
 D steers the references, and the comparator decides twice in a cycle of the loop. What moves the
 figure is how many of those decisions fall in the six judged periods. At 0 nA both legs of the
 cycle are fast, and at +/-100 nA a cycle takes about 25 periods. After extraction 0 nA gives the
-largest figure at ff_3v6_125, 0.22 uA above -100 nA, the corner where the comparator bench's
+largest figure at ff_3v6_125, 0.17 uA above -100 nA, the corner where the comparator bench's
 decisions cost the most.
 
-After extraction iavdd_ua is 0.07 to 0.27 uA higher than on the schematics at the same corner,
+After extraction iavdd_ua is 0.07 to 0.31 uA higher than on the schematics at the same corner,
 least at ss and most at 3.6 V, ff_3v6_125 the highest. Where the extra goes, between the
 comparator's decisions, the sampler's clock edges and the blocks' static branches, was not traced.
 
 The hand sum of the always-on branches, from the channel current note, is OTA 700, bias 137.5,
 references 217, buffer 177.5 and the comparator's static branches 165.5 nA, 1397.5 nA in all. The
-channel at tt and 0 nA draws 1342.1 nA on the schematics (run P3), 4.0 % below it, and 1391.7 nA
+channel at tt and 0 nA draws 1354.6 nA on the schematics (run P5), 3.1 % below it, and 1391.7 nA
 over 12 judged periods (run S0), 0.4 % below. The figure moves by about 50 nA with the window, by
 the decisions it holds. A block missing from the channel, the smallest being the bias at 137.5 nA,
 or a current counted twice or in the wrong sense, would move it by about 10 % or more.
@@ -142,7 +143,7 @@ and the blocks' own bench figures at tt after extraction (run P1 of the channel 
 | references, IREF counted | 160 | 236.4 |
 | input buffer | 190 | 178.4 |
 | sum | 1450 | 1547.1 |
-| the channel at tt, 0 nA | 2000, the supply_current row | 1537.7 after extraction (run P2), 1342.1 on the schematics (run P3) |
+| the channel at tt, 0 nA | 2000, the supply_current row | 1555.4 after extraction (run P4), 1354.6 on the schematics (run P5) |
 
 After extraction the channel draws about what the blocks' own benches add up to at tt, and on the
 schematics less. The comparator bench drives its
@@ -162,9 +163,9 @@ The table below gives the figure and the extremes of U over the 17 corners.
 
 | figure | after extraction | on the schematics |
 |---|---|---|
-| range.fs_na (input_range, 100 nA) | 120 nA at every corner (run P2) | 120 nA at every corner (run P3) |
-| lowest U, 100 and 120 nA into IIN | 1.3182 V at ff_3v0_125 (run P2) | 1.2809 V at ff_3v0_125 (run P3) |
-| highest U, 100 and 120 nA out of IIN | 2.0592 V at ff_3v0_125 and ff_3v6_125 (run P2) | 1.9936 V at ss_3v0_m40 (run P3) |
+| range.fs_na (input_range, 100 nA) | 120 nA at every corner (run P4) | 120 nA at every corner (run P5) |
+| lowest U, 100 and 120 nA into IIN | 1.3182 V at ff_3v0_125 (run P4) | 1.2809 V at ff_3v0_125 (run P5) |
+| highest U, 100 and 120 nA out of IIN | 2.0592 V at ff_3v6_125 (run P4) | 1.9936 V at ss_3v0_m40 (run P5) |
 
 The window runs from 1.22 to 2.08 V, so the highest U after extraction stands 21 mV inside it. Near
 full scale one leg of the loop's cycle is slow. At 100 nA the references and the input differ by
@@ -174,16 +175,16 @@ of the first period. At 120 nA into IIN the slow first leg outlasts the span, an
 no extreme. The swing sum that sets V_sw bounds the extreme that a span does not reach.
 
 The highest U at -100 nA varies from 1.878 to 2.028 V between corners that differ only in supply
-or temperature (ff after extraction, run P2). The fast leg's overshoot past the threshold depends on
+or temperature (ff after extraction, run P4). The fast leg's overshoot past the threshold depends on
 where the crossing falls in the clock period, and the start fixes that phase differently at each
 corner.
 
 ## 6. Checks on the layout
 
 drc, lvs and pex judge the channel as they judge each block. lvs flattens every block, with no
-black box, and matches 381 devices and 16 ports against this schematic (run P2). pex gives the
-netlist that the supply and range benches simulate after extraction, with 5785 fF of wiring
-capacitance (run P2).
+black box, and matches 389 devices and 16 ports against this schematic (run P4). pex gives the
+netlist that the supply, range and start benches simulate after extraction, with 5858 fF of wiring
+capacitance (run P4).
 
 The ring check (`make check-rings`) reads the channel's GDS as well as each block's. It finds the
 five protected groups (the integrator's input pair, the references' sink and source chains, the
@@ -203,18 +204,33 @@ The table below gives the planted faults that guard the channel's layout beyond 
 The pre-extraction run draws no layout, so channel_bias_crossed has nothing to fail there and stands
 in the pending list for that run.
 
-## 7. Bench conditions and the comparator's start
+## 7. Bench conditions and the start from power-up
 
 The supply and range benches keep the comparator bench's simulator settings (Gear at reltol 5e-4,
 gmin and chgtol of 1e-15, trtol=1), as the comparator's threshold nodes float between refreshes.
+Both hold RST high from the operating point until 2 us, which holds U at VCM, D low and both
+threshold nodes on VCM, and raise SYNC as RST falls.
 
-Both start the operating point with the upper threshold node th kicked up by one unit of 17 from
-VCM and the lower node tl at VCM, the state after a fall. A comparator powered up with the loop
-holds th and tl near VCM, since no kick has yet moved them. Its first crossing of each detector then
-chattered for about 2 us, drawing up to 150 uA, until U had moved 50 mV past VCM (supply bench at
-tt on the schematics, -100 nA, scratch run F0). Those two crossings cost ten times the rest of the
-run in time points. The sequencer's start phase must therefore let both detectors fire once before
-it counts, and this is an open item of the start phase.
+The start bench, benches/start.sp, runs the channel from its operating point as a chip starts,
+with no initial condition on any node. rtl/sequencer.v drives RST and SYNC through ngspice's
+d_cosim under Icarus (`make cosim`), with a conversion requested from power-up, so the channel goes
+through the sequencer's own reset and start phase and then at least 60 synchronous periods. It runs
+at fs_3v0_125, at -100 nA and at 0 nA. Its post script prints U - VCM at every rising flip of the
+comparator's output and VCM - U at every falling one in the synchronous periods, judged by the
+limits of delta_pos and delta_neg, and the mean AVDD current over those periods, judged by the
+limit of supply_current. The rows are the project's own, start_delta_pos, start_delta_neg and
+start_supply_current.
+
+The table below gives the bench's figures.
+
+| figure | after extraction (run P4) | on the schematics (run P5) |
+|---|---|---|
+| start.iavdd_ua (start_supply_current, 2 uA), -100 and 0 nA | 1.474 and 1.536 uA | 1.426 and 1.429 uA |
+| start.delta_pos_mv (start_delta_pos, 80 to 120 mV), every rising flip | 104.22 to 111.93 mV, 9 flips | 95.06 to 98.16 mV, 9 flips |
+| start.delta_neg_mv (start_delta_neg, 80 to 120 mV), every falling flip | 91.30 to 101.10 mV, 8 flips | 90.29 to 94.25 mV, 8 flips |
+| comparator flips that D does not follow | none | none |
+| synchronous periods judged, each input | 65 | 65 |
+| seconds a run, from its run folder, beside other runs | 243 | 181 |
 
 ## 8. Not run, and open
 
@@ -226,16 +242,17 @@ The items below are open or were not run.
 - The channel's transients are slow. After extraction a period of the channel takes 4 to 6 s of
   CPU time, against the 0.1 s that the budget allows, and the range and supply benches take 146.5
   CPU-minutes of CI's two runs (README, section 3, run T12). The budget stands in the pending list.
-- The comparator's first crossing of each detector after power-up chatters (section 7). The
-  benches start past it, and the sequencer's start phase has to let both detectors fire once.
-- RST crosses the comparator's logic core and some bias lines pass over the integrator's lower
+- The start bench runs at one corner, fs_3v0_125. At the other 16 corners the channel starts from
+  its operating point only in the supply and range benches, which hold RST for half a period and
+  run no start phase.
+- RST runs over the comparator's logic core and some bias lines pass over the integrator's lower
   amplifier groups on metal 4. Their coupling was not studied beyond the figures above.
 - The ten pins that reach one block are labelled inside the outline, not brought to its edge. A
   chip's top level has to reach them there.
 - The supply bench judges six periods an input, less than one cycle of the loop near full scale.
   Against twelve judged periods after three of pre-roll (run S0), iavdd_ua on the schematics moved
-  by -22.5 to +79.8 nA over the 17 corners (run P3), well inside the 0.19 uA left under the row
-  after extraction.
+  by -22.5 to +79.8 nA over the 17 corners (run P3), inside the 0.15 uA left under the row after
+  extraction (run P4).
 - Not run: the channel under mismatch, `make mc500` and `make corners` with the channel, and a
   conversion of more than 13 periods. The channel_bias_crossed fault was checked by `signoff
   extract` on a patched copy (run F1), and in CI's post-extraction run (README, section 3, run T12).
@@ -258,5 +275,8 @@ The items below are open or were not run.
   pass for all nine cells, and all ten faults of that commit are caught.
 - P3: `signoff run signoff/channel_pre.toml -j 2`, 2026-12-23, on the same commit, beside P2:
   SIGNOFF OPEN, 3007 s wall, 93.2 CPU-minutes (5528 s user and 66 s system).
+- P4: `signoff run signoff/channel.toml -j 4`, 2026-12-23, on the sources of commit 9e0b4c6 (the
+  comparator's reset and the start bench), run beside P5 and beside two other workers' runs.
+- P5: `signoff run signoff/channel_pre.toml -j 2`, 2026-12-23, on the same sources, beside P4.
 - The floorplan, its wire lengths and the capacitance each top-level wire adds come from the
   layout's own build and from comparing the channel's extracted netlist with the blocks'.

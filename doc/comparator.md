@@ -4,11 +4,9 @@ The hysteretic comparator of the loop, with delta set by DSEL, and the sampler t
 decision at CLK. Each figure below names the run that made it (section 11). The layout is described
 in the comparator layout note.
 
-Sections 4, 5, 6, 9 and 10 describe the comparator as it now stands: tails at three quarters of
-their earlier current, a seventeenth capacitor unit on each threshold node, the quarter-current bias
-of the bias design note, and VCM at 1.65 V (runs P0 and P1). The text of sections 1 to 3, 7 and 8 and
-the older runs of section 11 predate these changes, and their figures were made with the reference
-at 1.5 V.
+Sections 1 to 10 describe the comparator as it now stands, with VCM at 1.65 V. The older runs of
+section 11 were made on earlier versions, and are kept because the attempts of section 5 and the
+settings of section 6 name them.
 
 ## 1. How the comparator works
 
@@ -26,13 +24,20 @@ clamp carries about 1 nA at the trip and moves the threshold by 2 to 7 mV (run G
 device's current grows exponentially, so zu rises fast on the edge that matters. The clamp drains
 into the tail, so a detector draws its tail current and no more.
 
-Each threshold node carries 15 MIM units of 6 x 6 um to VCM and one kick unit. While the other
+Each threshold node carries 16 MIM units of 6 x 6 um to VCM and one kick unit. While the other
 threshold is live, the node is held at VCM through a transmission gate and its kick plate sits at
-AVSS (th) or VCM (tl). When the node becomes live the gate opens, and one delay later the kick plate
-moves by VCM, so th = VCM + delta and tl = VCM - delta. The kick comes well before VIN can reach
-the new threshold: after a flip VIN must travel twice delta, which takes at least 4.5 us at the
-loop's steepest slope. The refresh gates are driven one and two gates after the latch, so the latch's own
-swing couples into VCM and not into a floating node.
+AVSS (th) or VCM (tl). When the node becomes live the gate opens, and two gates later the kick plate
+moves by VCM, so th = VCM + delta and tl = VCM - delta. The refresh gates take OUT and qr, one and
+two gates after the latch, so the latch's own swing couples into VCM and not into a floating node.
+The kick selects take qr as well. Each node's plate therefore moves once after the node is released
+and back while it is held, however close together two flips come. d arms the new detector one delay
+after the flip, when its threshold has long settled.
+
+RST resets the comparator. While it is high the latch holds OUT low, so tl is held at VCM. qr is
+held low, so th is held at VCM too with its plate at AVSS. dl is held high, so d is high and the
+upper detector is off. When RST falls the comparator goes through the second half of a fall: th is
+released and kicked up, and d arms the upper detector one delay later. Every conversion therefore
+starts from the same comparator state, whatever the threshold nodes held at power-up.
 
 Further details each fix a failure seen in the scratch runs of run G, as the table below gives.
 
@@ -50,8 +55,8 @@ Delta must stay within 80 to 120 mV from -40 to 125 C at every corner, with the 
 and the loop's lag inside the same band. An offset made from a current or size ratio in weak
 inversion is n U_T ln(ratio), which grows by 1.7 times from -40 to 125 C. In strong inversion it
 follows the overdrive, which changes with mobility by a similar amount. A ratio of MIM capacitors
-kicked by VCM depends on neither temperature nor supply: delta = VCM x C_kick / C_total, about 92
-mV for one unit in sixteen less the node's own wiring and gate capacitance. What moves with
+kicked by VCM depends on neither temperature nor supply: delta = VCM x C_kick / C_total, about 97
+mV for one unit in seventeen less the node's own wiring and gate capacitance. What moves with
 temperature is the clamp's early trip, 2 to 7 mV, and the lag.
 
 The delta settings are given in the table below. The 10 mV setting uses a 2 x 2 um unit on each
@@ -74,6 +79,7 @@ threshold node, about 11 mV as estimated from the area ratio; it was not simulat
 | OUT | out | high above VCM + delta, low below VCM - delta |
 | DSEL0, DSEL1 | in | delta setting, AVDD logic |
 | VBNC, VBPC | in | the comparator's bias gates from `bias`, 50 nA units |
+| RST | in | reset, OUT low and both threshold nodes on VCM, AVDD logic |
 
 ## 4. Sizes
 
@@ -102,32 +108,35 @@ the loop's two slopes I_ref/C and (I_ref + 100 nA)/C, 22.5 and 40.0 mV/us with t
 where the sampler takes the decision at CLK (section 6). The table below gives the range over the
 17 corners.
 
-| figure | schematic (run P0) | after extraction (run P1) |
+| figure | schematic (run P5) | after extraction (run P4) |
 |---|---|---|
-| delta_pos_mv, every value | 86.53 to 100.16 | 85.60 to 115.15 |
-| delta_neg_mv, every value | 85.80 to 99.72 | 85.56 to 112.32 |
-| slow threshold, lowest and highest | | 85.56 (ff_3v6_125) to 95.13 (fs_3v0_m40) |
-| loop threshold at slope s2, highest | | 115.15, fs_3v0_125 |
-| delay, every loop ramp | | 320.7 to 765.8 ns (fs_3v6_125) |
-| i_comparator_na, comparator and sampler | | 262.3 to 448.1 nA (ff_3v6_125), 324.3 at tt |
-| i_cmp_alone_na and i_sampler_na at tt | | 262.1 and 62.3 nA |
+| delta_pos_mv, every value | 86.54 to 100.16 | 85.79 to 115.36 |
+| delta_neg_mv, every value | 85.76 to 99.72 | 85.56 to 112.24 |
+| slow threshold, lowest and highest | | 85.56 (ff_3v6_125) to 95.26 (fs_3v0_m40) |
+| loop threshold at slope s2, highest | | 115.36, fs_3v0_125 |
+| delay, every loop ramp | | 321.9 to 767.4 ns (fs_3v6_125) |
+| i_comparator_na, comparator and sampler | 179.1 to 280.5 nA (sf_3v6_125) | 264.0 to 467.7 nA (ff_3v6_125), 332.1 at tt |
+| i_cmp_alone_na and i_sampler_na at tt | | 269.9 and 62.3 nA |
 
-The loop's thresholds lie up to 26 mV above the slow ones after extraction and about 5 mV above them
+The loop's thresholds lie up to 25 mV above the slow ones after extraction and about 5 mV above them
 on the schematic. The delay after extraction is two to three times the schematic's: the detector's
 node xu carries about 12 fF of wiring and the gain node about 10 fF. The shared bench conditions
-take the loop delta as 116 mV and the delay as 0.77 us, the largest values of run P1 rounded up.
+take the loop delta as 116 mV and the delay as 0.77 us, the largest values of run P4 rounded up.
 The lowest delta is a slow threshold at ff_3v6_125, the capacitor ratio less the clamp's early trip,
 which is largest when hot. The highest is a loop threshold at slope s2 at fs_3v0_125, the slow one
 plus the extracted delay times the steepest slope. The margins to the band are 5.6 mV below and
-4.8 mV above.
+4.6 mV above.
 
-Under mismatch the thresholds spread with each detector's pair and load offset. Run P1 samples 40
-mismatch draws at tt after extraction: delta_pos from 74.1 to 127.1 mV and delta_neg from 69.1 to
-123.0 mV, 12 and 8 of 120 values outside 80 to 120 mV. The stretch rows delta_pos_mc and delta_neg_mc
-are therefore missed and listed as pending.
+Under mismatch the thresholds spread with each detector's pair and load offset. Run P4 samples 40
+mismatch draws at tt after extraction: delta_pos from 79.25 to 125.91 mV and delta_neg from 72.20 to
+125.03 mV, 6 and 6 of 120 values outside 80 to 120 mV. On the schematic the same draws give 66.89
+to 110.50 mV and 72.65 to 112.96 mV, 13 and 10 values outside (run Q0). The stretch rows
+delta_pos_mc and delta_neg_mc are therefore missed and listed as pending.
 
-The comparator and its sampler draw 262.3 to 448.1 nA after extraction, against the 250 nA target of
-the project's stretch row i_comparator. Three changes were tried on the extracted netlists of the
+The comparator and its sampler draw 264.0 to 467.7 nA after extraction (run P4), against the 250 nA
+target of the project's stretch row i_comparator. The attempts below were made before the reset
+and the kick selects on qr were added, which raised the figure at ff_3v6_125 by 19.6 nA (run P1
+against P4). Three changes were tried on the extracted netlists of the
 earlier sizing (runs A1 to A4), editing the tails' width and adding capacitor units in the netlist
 itself, at the corners of the lowest slow threshold (ff_3v6_125), the highest loop threshold
 (ss_3v0_125) and tt. The table below gives the lowest and the highest threshold of each, with the
@@ -146,7 +155,7 @@ lag comes from the detectors' wiring, and it lowered the slow threshold at ff_3v
 for it. At half the tails' current the band is too narrow for both ends: with the seventeenth unit
 the slow threshold at ff_3v6_125 falls under 80 mV, and without it the loop threshold at ss_3v0_125
 rises over 120 mV. A2 was built with 1.55 um tails, which keeps the width off the kit's 1.5 um bin
-edge, and run P1 gives its figures above. The sampler now draws 54.0 to 77.7 nA over a clock period
+edge, and runs P4 and P5 give its figures above, with the reset and the kick selects on qr. The sampler now draws 54.0 to 77.7 nA over a clock period
 that holds a decision; the earlier bench read 11 to 22 nA from a mean whose ends fell inside the
 supply current's step-to-step ringing (section 6). The 250 nA target stays missed, with A2 as its best
 figure, and is listed in signoff/pending. Cutting the lag of the extracted detectors would come
@@ -210,9 +219,9 @@ takes the master's value at once. It draws current only at its edges.
 
 ## 8. Layout
 
-Both blocks pass drc, lvs and pex: the comparator with 97 devices and 9 ports matched, the sampler
-with 20 devices and 6 ports (run E). The comparator is drawn in six columns, each input pair
-common-centroid in a ring of its own, 255.0 x 104.1 um. Its placement, the wiring of each fast net
+Both blocks pass drc, lvs and pex: the comparator with 105 devices and 10 ports matched, the sampler
+with 20 devices and 6 ports (run P4). The comparator is drawn in six columns, each input pair
+common-centroid in a ring of its own, 254.29 x 116.11 um. Its placement, the wiring of each fast net
 and the coupling of th and tl are in the comparator layout note.
 
 ## 9. Planted faults
@@ -227,7 +236,7 @@ The table below gives what each entry of the fault table sees.
 | fault | caught by | result |
 |---|---|---|
 | hysteresis_short_lvs | lvs | comparator fails: 5 MIM units in the layout against 6 in the schematic, 53 nets against 54 (run L) |
-| hysteresis_short_delta | delta_pos | caught after extraction at the 17 corners: delta_pos reads 199.9, 398.9 and 398.0 mV at tt (run P1) |
+| hysteresis_short_delta | delta_pos | caught after extraction at the 17 corners: delta_pos reads @HSD@ at tt (run P4) |
 
 With ku on VCM the comparator oscillates once VIN settles at VCM after the sweep, a time point every
 few ns. Before the runs were bounded the slow run passed signoff's 10-minute time-out at every
@@ -239,10 +248,10 @@ can fail there.
 ## 10. Not run, and open
 
 - The 10 mV and the 0 mV settings were not simulated.
-- The comparator and sampler draw 262.3 to 448.1 nA after extraction against the 250 nA target (run
-  P1), the best of three recorded attempts (section 5).
-- The comparator takes 29,422 um2 (253.40 x 116.11 um) and the sampler 1,386 um2, almost four times
-  the 8000 um2 budget for both (`make layout` at commit 2fb2b52).
+- The comparator and sampler draw 264.0 to 467.7 nA after extraction against the 250 nA target (run
+  P4). Three recorded attempts on the comparator before its reset failed to reach it (section 5).
+- The comparator takes 29,527 um2 (254.29 x 116.11 um) and the sampler 1,386 um2, almost four times
+  the 8000 um2 budget for both (`make layout`, run P4).
 - The comparator bench takes 59.7 CPU-minutes after extraction (run P1) against its time budget of
   7.5.
 - The schedule that bounds each run was set from the good runs of run P1 and the oscillating fault
@@ -252,8 +261,8 @@ can fail there.
   judged ramp (section 6). The slow thresholds depend on how long a threshold node has floated, by
   0.9 mV over 100 us at ff_3v6_125. Neither was studied further. The droop matters for the
   low range, where a threshold node floats for milliseconds.
-- The comparator's wiring was not redrawn for the new tail width and hold unit; the layout follows
-  the schematic, and drc, lvs and pex pass (run P1).
+- The layout follows the schematic as the plan's groups draw it, and drc, lvs and pex pass (run P4).
+  The wiring of the reset's eight devices is as the plan's groups draw it, with no work of its own.
 
 ## 11. Runs
 
@@ -296,3 +305,9 @@ can fail there.
 - P0: `signoff run signoff/channel_pre.toml -j 5`, 2026-12-23, on the sources of commit 6b70b74.
 - P1: `signoff run signoff/channel.toml -j 7`, 2026-12-23, commit 2fb2b52, with runs stopped at a count
   of 12000 and 6000 points in place of the schedule of section 6.
+- Q0: `signoff sim signoff/channel.toml comparator --schematic -j 3`, 2026-12-23, on the comparator
+  of commit 9f4be16 (the reset and the kick selects on qr): the 17 corners and 40 mismatch samples at
+  tt on the schematic.
+- P4: `signoff run signoff/channel.toml -j 4`, 2026-12-23, on the sources of commit 9e0b4c6, run
+  beside P5.
+- P5: `signoff run signoff/channel_pre.toml -j 2`, 2026-12-23, on the same sources, beside P4.

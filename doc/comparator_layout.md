@@ -42,9 +42,9 @@ tl_n and tl_p, next to the array of tl. Everything on th lies left of the upper 
 everything on tl right of the lower one. Neither node enters the core's channel, and only OUT and qr
 come to them from the core, on bridges at the height of their gate tracks.
 
-The clamp-gate replica of ten units is folded into three rows by `common.folded`. The latch, the
-groups gated by d and db, the delay stage, the delta selects and the kick drivers form the core,
-with the nfet half and the pfet half facing one channel.
+The clamp-gate replica of ten units is folded into three rows by `common.folded`. The latch with
+the reset's gates, the groups gated by d and db, the delay stage, the delta selects and the kick
+drivers form the core, with the nfet half and the pfet half facing one channel.
 
 The columns run from left to right as the table below gives them, each listed from the bottom up.
 
@@ -59,16 +59,16 @@ The columns run from left to right as the table below gives them, each listed fr
 
 ## 3. Figures
 
-The size and area below come from `make layout` and from `signoff run signoff/channel.toml --only
-drc,lvs,pex -j 3 -v`, which reports comparator.area_um2 and the block's wiring.
+The size and area below come from `make layout` and from the sign-off run P4 of the comparator
+design note, which reports comparator.area_um2 and the block's wiring.
 
 | figure | value |
 |---|---|
-| width x height | 252.53 x 104.08 um |
-| area | 26282 um2 |
-| area with the sampler (1385.6 um2) | 27668 um2 |
-| wiring of the whole block | 1360 fF |
-| drc, lvs, pex | pass, 95 devices and 9 ports matched |
+| width x height | 254.29 x 116.11 um |
+| area | 29527 um2 |
+| area with the sampler (1385.6 um2) | 30913 um2 |
+| wiring of the whole block | 1452 fF |
+| drc, lvs, pex | pass, 105 devices and 10 ports matched |
 
 Each net's capacitance below is the sum of every capacitor on that net in
 build/signoff/channel-post/netlists/comparator.spice, the netlist that the pex check of the same run
@@ -80,13 +80,14 @@ The sums come from this command.
 
 | net | fF | net | fF | net | fF |
 |---|---|---|---|---|---|
-| xu | 12.26 | xd | 11.82 | dl | 14.22 |
-| yu | 19.80 | yd | 18.34 | vcl | 81.75 |
-| tu | 14.82 | td | 14.13 | sb | 22.78 |
-| zu | 9.89 | zd | 9.36 | rb | 26.54 |
-| pu | 5.32 | pd | 5.12 | q | 14.23 |
-| d | 32.61 | db | 34.33 | qb | 21.03 |
-| dn | 11.92 | th | 113.51 | tl | 112.23 |
+| xu | 12.75 | xd | 11.80 | dl | 16.28 |
+| yu | 19.36 | yd | 18.38 | vcl | 83.82 |
+| tu | 14.81 | td | 14.29 | sb | 24.58 |
+| zu | 10.04 | zd | 10.83 | rb | 22.66 |
+| pu | 5.28 | pd | 5.12 | q | 15.10 |
+| d | 29.34 | db | 33.39 | qb | 24.61 |
+| dn | 13.53 | th | 124.95 | tl | 124.18 |
+| OUT | 33.05 | qr | 40.26 | rst_b | 26.09 |
 
 The coupling of th and tl to each switching net comes from the same netlist, summed over every
 capacitor between the two nets by this command.
@@ -96,39 +97,41 @@ capacitor between the two nets by this command.
         build/signoff/channel-post/netlists/comparator.spice
 
 The table below gives them, with tl read the same way. A net not listed couples less than 0.01 fF
-to both nodes. That covers q, qb, sb, rb, d, db, dl, dn, gu, hd, gj, hj, sn and rn.
+to both nodes. That covers q, qb, sb, rb, d, db, dl, dn, gu, hd, gj, hj, sn, rn, RST and rst_b.
 
 | net | th, fF | tl, fF |
 |---|---|---|
-| OUT | 0.25 | 0.12 |
-| qr | 0.13 | 0.17 |
-| zu | 0.03 | 0.00 |
+| OUT | 0.15 | 0.12 |
+| qr | 0.13 | 0.21 |
+| zu | 0.01 | 0.00 |
 | zd | 0.00 | 0.01 |
 | th or tl, each other | 0.00 | 0.00 |
-| VIN | 0.50 | 0.68 |
-| VCM | 65.83 | 69.25 |
-| AVSS | 34.08 | 32.80 |
+| VIN | 0.77 | 0.70 |
+| kick plate, ku or kd | 6.40 | 4.19 |
+| VCM | 70.32 | 74.40 |
+| AVSS | 39.62 | 41.18 |
 
-The MIM array of one threshold node, drawn alone by `standalone.mim_array(6.0, [("VREF", 15), ("ku",
-1)], "th", "AVSS", cols=4)` and extracted by Magic's `extract all` and `ext2spice cthresh 0`, puts
-91.0 fF on its top plate. A 2 um unit in its ring, drawn the same way, puts 3.0 fF. About 20 fF of th
-and 18 fF of tl is therefore wiring between the arrays and the rest of the block.
+An earlier array of one threshold node with 15 hold units, drawn alone by
+`standalone.mim_array(6.0, [("VREF", 15), ("ku", 1)], "th", "AVSS", cols=4)` and extracted by
+Magic's `extract all` and `ext2spice cthresh 0`, put 91.0 fF on its top plate, and a 2 um unit in
+its ring, drawn the same way, 3.0 fF. The array of 16 hold units was not extracted alone, so the
+share of th and tl that is wiring outside the arrays is not split out here.
 
 ## 4. Open items
 
-zu and zd carry 9.9 and 9.4 fF, not the 5 fF wanted. Their spines now stay in the detector's
+zu and zd carry 10.0 and 10.8 fF, not the 5 fF wanted. Their spines now stay in the detector's
 channel, 10 and 14 um long. What remains is mostly inside the groups. The tracks and stubs of zu run
 beside those of pu in the gain row, and beside AVSS and VBNC in the sink's row.
 
-xu and xd carry about 12 fF, not the 5 fF wanted. Most of it is coupling to the nets that run
+xu and xd carry 12.8 and 11.8 fF, not the 5 fF wanted. Most of it is coupling to the nets that run
 beside them. The tracks of tu and yu lie on each side of xu in the pair, and the spines of yu and tu
 stand next to its spine in the channel. The spine itself runs about 26 um, from the pair's lower row
 to the load group above it.
 
-dl carries 14.2 fF, not 6 fF. The other fast nets carry 14 to 35 fF, against the 10 fF wanted. sb
-and rb grew from about 18 fF to 23 and 27 fF, since each now runs from its detector to the core.
+dl carries 16.3 fF, not 6 fF. The other fast nets carry 14 to 41 fF, against the 10 fF wanted, qr the
+most, as it now drives the kick selects as well as the refresh gates. sb and rb carry 24.6 and
+22.7 fF, since each runs from its detector to the core.
 
-The area is about three times the 8000 um2 budget for the comparator and the sampler. The four MIM
-groups alone take 8062 um2 as the MIM array primitive draws them.
+The area is almost four times the 8000 um2 budget for the comparator and the sampler.
 
-No simulation has been run on this layout.
+The comparator bench runs on this layout after extraction (comparator design note, section 5).

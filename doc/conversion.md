@@ -29,6 +29,10 @@ falls while CLK is high. The first start period is then half in reset, and its d
 as the -1 that RST holds. A start or compensation that does not end within 8192 periods ends there
 with the error flag set. An undriven D sets the flag too.
 
+RST resets the comparator as well as the integrator and the sampler. While it is high both
+threshold nodes sit on VCM, and when it falls the upper one is kicked as after a fall of OUT, so
+every start phase begins from the same comparator state (comparator design note, section 1).
+
 A fall of D is D low at one edge after D high at the edge before. In compensation the decision
 before the first period is D_N, the last synchronous one, so a fall at the edge that closes the
 synchronous step ends nothing. Both ends of a conversion then sit on the same falling threshold.
@@ -119,9 +123,6 @@ The table below gives what holds each part.
   then and counts the last fall. The two codes agree on any replayed sequence, as D_1 and the
   last fall are both -1, and so do the phase lengths. The input's window and the buffer's kick
   fall one period apart, which test_model_rtl.py lists as a miss.
-- The start phase ends on the first fall of D. A comparator just powered up chatters at its first
-  crossing of each detector (channel design note, section 7), and the sequencer does not yet wait
-  for both detectors to fire.
 
 ## 7. Runs
 
